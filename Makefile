@@ -1,0 +1,22 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim test pytest signoff stimulus clean
+
+sim:
+	signoff sim signoff/padtrac.toml lock --corner tt
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+stimulus:
+	$(PYTHON) -m padtrac.stimulus
+
+clean:
+	rm -rf build

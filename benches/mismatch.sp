@@ -1,0 +1,39 @@
+padtrac mismatch: up and dn currents over the output window, inputs held
+.include benches/pad_load.inc
+
+xcore up dn run rd_up rd_dn iref out_int tup tdn vsp vsn vdd 0 padtrac_core
+xmux test_up test_dn tup tdn test run rd_up rd_dn vdd 0 padtrac_testmux
+xres out_int out 0 padtrac_padres
+xload pad vdd 0 padtrac_pad_load
+
+* pfd stand-in loads on the starve rails
+xmsp vsp vsp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsn vsn vsn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+vdd vdd 0 {vdd}
+vref_supply vref_top 0 {vdd}
+iref vref_top iref 25u
+vup up 0 {vdd}
+vdn dn 0 0
+vtest_up test_up 0 0
+vtest_dn test_dn 0 0
+vtest test 0 0.8
+vmeter out pad 0
+vout pad 0 0.8
+
+.control
+set num_threads=1
+dc vout 0.45 1.15 0.01
+let iup = i(vmeter)
+alter vup dc=0
+alter vdn dc=$&vdd
+dc vout 0.45 1.15 0.01
+let idn = -i(vmeter)
+let error = 200*abs(dc1.iup - idn)/(dc1.iup + idn)
+let mismatch_pct = vecmax(error)
+let iup_mid_ua = 1e6*dc1.iup[35]
+let idn_mid_ua = 1e6*idn[35]
+print mismatch_pct iup_mid_ua idn_mid_ua
+print dc1.iup[0] dc1.iup[70] idn[0] idn[70] error[0] error[70]
+.endc
+.end

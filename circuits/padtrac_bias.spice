@@ -1,0 +1,42 @@
+.subckt padtrac_bias IREF VBP VBN VCP VCN VSP VSN DUMP VDD VSS
+
+* reference diode, cascoded to the pump's dn drain voltage
+xmnref xnr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ one dn unit
+xmncr IREF VCN xnr VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of a dn cascode
+xrvbn IREF VBN VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ filter, no dc current
+xcvbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 $ 3.3 pF
+
+* feed to the pmos diode, cascoded like the reference
+xmnfd xnf VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ one dn unit
+xmncf vbpd VCN xnf VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of a dn cascode
+xmpdi xpd VBP VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=2 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ one up unit
+xmpcd vbpd VCP xpd VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 $ quarter of an up cascode
+xrvbp vbpd VBP VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ filter, no dc current
+xcvbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 $ 3.3 pF
+
+* start and vcn branch, fed from an uncascoded copy so that IREF alone starts it
+xmnst pm VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ same W/L as a unit
+xmpm1 pm pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpm2 VCN pm VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 100 uA, to take the cascode gate charge
+xmpm3 VSN pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmncn VCN VCN ycn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ a dn cascode at its current
+xmnyn ycn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, sets the dn unit drain voltage
+xcvcn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 $ 10 pF for the cascode gate charge
+
+* vcp branch
+xmnsk VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 100 uA, to take the cascode gate charge
+xmpyp ycp VCP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ triode, sets the up unit drain voltage
+xmpcp VCP VCP ycp VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=8 ad=14.5 as=18.12 pd=102.3 ps=127.9 $ an up cascode at its current
+xcvcp VCP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 $ 10 pF for the cascode gate charge
+
+* starve rails for the pfd reset path
+xmnsp VSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xmpsp VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for VSP
+xmnsn VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for VSN
+
+* dump divider at 0.44 VDD
+xrdt VDD DUMP VSS sky130_fd_pr__res_high_po w=0.69 l=48
+xrdb DUMP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xcdmp DUMP VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5 pF
+
+.ends padtrac_bias
