@@ -33,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(div) v(out) v(filter)
-tran 20p 10u 0 20p
+tran 20p 10u 0 200p
 wrdata lock.dat v(ref) v(div)
 meas tran vctl_end avg v(filter) from=9u to=10u
 .endc

@@ -1,15 +1,19 @@
-* VCO and divide-by-N model of the closed-loop testbench
+.subckt padtrac_vco VCTL DIVO VDD VSS N=256 KVCO=930e6 FREF=37.1e6 V0=0.8 PHI0=0.5
+.param width={6.2831853*FREF*100p/2.2}
+.func step(x) {0.5*(1 + tanh(x/0.002))}
 
-* The square code model accumulates the divided phase in double precision and works on its
-* fractional part every cycle, so no node carries hundreds of cycles. It requests a
-* breakpoint at every ramp corner, so the edge times do not depend on the time step.
-* Its phase advances by the frequency at the end of each step, which lags the exact
-* integral by half a step whenever VCTL moves.
-.subckt padtrac_vco VCTL DIVO VDD VSS N=256 KVCO=930e6 FREF=37.1e6 V0=0.8 TEDGE=100p
-a_divided VCTL ramp vco_divided
-.model vco_divided square(cntl_array=[{V0} {V0 + 1}] freq_array=[{FREF} {FREF + KVCO/N}]
-+ out_low=0 out_high=1 duty_cycle=0.5 rise_time={TEDGE} fall_time={TEDGE})
+* two phase integrators in cycles, one active while the other tracks it less one cycle
+bphase1 0 phase1 i = time > 0 ? 1p*(FREF + KVCO*(v(VCTL) - V0)/N) + 1p/1n*step(v(select) - 0.5)*(v(phase2) - 1 - v(phase1)) : 1m*(PHI0 - v(phase1))
+bphase2 0 phase2 i = time > 0 ? 1p*(FREF + KVCO*(v(VCTL) - V0)/N) + 1p/1n*step(0.5 - v(select))*(v(phase1) - 1 - v(phase2)) : 1m*(PHI0 - 1 - v(phase2))
+cphase1 phase1 0 1p
+cphase2 phase2 0 1p
 
-* DIVO rising ramp starts at half a cycle of phase
-bdivo DIVO VSS v = v(VDD, VSS)*v(ramp)
-.ends
+* bistable select, handed over at 1.25 cycles, where the output sits flat at its high level
+bselect 0 select i = 1p/5p*(step(v(phase1) - 1.25)*(1 - v(select)) - step(v(phase2) - 1.25)*v(select) + 4*v(select)*(1 - v(select))*(v(select) - 0.5))
+cselect select 0 1p
+
+bwave wave 0 v = (1 - v(select))*sin(6.2831853*v(phase1)) + v(select)*sin(6.2831853*v(phase2))
+bdivo divo_src VSS v = v(VDD, VSS)*0.5*(1 + tanh(v(wave)/width))
+rdivo divo_src DIVO 10
+cdivo DIVO VSS 1p
+.ends padtrac_vco

@@ -1,7 +1,9 @@
 padtrac supply: supply current with the pump toggling at 37.1 MHz
 .include circuits/padtrac.spice
 .include benches/pad_load.inc
-.param period={1/37.1e6}
+.param period={1/37.1e6} stop={5n+16*period} start={5n+6*period}
+.csparam stop = {stop}
+.csparam start = {start}
 
 xdut ref div iref test_up test_dn out test vdd 0 padtrac
 xload pad vdd 0 padtrac_pad_load
@@ -27,8 +29,8 @@ vout pad 0 0.8
 .control
 set num_threads=1
 save i(vdd)
-tran 20p {5n+16*period} 0 20p
-meas tran idd_avg avg i(vdd) from={5n+6*period} to={5n+16*period}
+tran 20p $&stop 0 20p
+meas tran idd_avg avg i(vdd) from=$&start to=$&stop
 let idd_ma = -idd_avg*1e3
 print idd_ma
 .endc
