@@ -33,7 +33,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(div) v(out) v(filter)
-tran 20p 10u 0 200p
+option reltol=1e-4
+tran 20p 10u 0 500p
 wrdata lock.dat v(ref) v(div)
 meas tran vctl_end avg v(filter) from=9u to=10u
 .endc

@@ -1,0 +1,132 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and
+its fix. Figures are from schematic simulations with ``signoff sim`` unless an
+entry says otherwise.
+
+Bias has a zero-current state when VCN is fed from VBP
+-------------------------------------------------------
+
+The plan fed the VCN branch from a PMOS copy on VBP. VCN gates the cascodes of
+the reference diode and of the feed to the PMOS diode, so with VCN at 0 V no
+current reaches the PMOS diode, VBP stays at VDD and VCN is never fed. A supply
+ramp from 0 V (startup bench) left both test-pin currents at a few nA at tt,
+ss_cold and ff_hot, while a run started from an operating point showed 100 uA.
+
+Fix: the VCN branch is fed through its own PMOS mirror from an uncascoded NMOS
+copy on VBN. With VCN at 0 V the reference current lifts IREF, and so VBN,
+until that copy conducts. The startup bench now reads 99.9 to 100.1 uA at tt,
+ss_cold and ff_hot, and the planted fault ``vcn_fed_from_vbp`` restores the
+old feed.
+
+One REF edge and one DIV edge do not clear the detector
+--------------------------------------------------------
+
+From a power-up state with DN high, a REF edge sets UP, the reset clears both,
+and the DIV edge sets DN again. The clearing bench with a single REF edge ends
+with DN at VDD (tt).
+
+Fix: every bench starts with two REF edges and then one DIV edge, more than the
+reset time apart. The clearing bench runs this from the three power-up states
+at every corner.
+
+Cascode gate drivers broke before they made
+-------------------------------------------
+
+A PMOS cascode conducts only once its gate has fallen about 1.2 V from VDD, but
+stops after a rise of about 0.15 V above VCP. With equal drivers both cascodes
+of a source were off at each hand-over and X rose by up to 70 mV (tt). With a
+weak turn-off instead, the tail of each pulse lasted about 0.5 ns and the UP
+and DN pulses differed by 4.8 fC at tt, with a spread of 7 to 9 fC over
+tt, ss_cold and ff_hot, because the PMOS and low-threshold PMOS turn-on
+devices do not track.
+
+Fix: strong final stages (turn-on NMOS 20 um for UP, low-threshold PMOS 26 um
+for DN, turn-off 6 um and 12 um) behind pre-drivers three times the minimum.
+The switching then follows the shared logic, and the net charge per cycle at
+zero phase error and 0.8 V stays within -1.3 to 0 fC at tt, ss_cold and ff_hot.
+
+Gate charge moves the cascode rails
+-----------------------------------
+
+Each turn-on of a PMOS cascode (100 um by 0.5 um) dumps about 0.17 pC into
+VCP. With a 50 uA VCP branch the rail sat 90 mV above its static value while
+the pump toggled, which eats the source headroom at ss_hot. The VCP and VCN
+branches now carry 100 uA each, which halves the shift (43 mV at tt). The rail
+still moves by 32 to 46 mV (VCP) and 17 to 26 mV (VCN) peak to peak over the
+charge sweep, far above the 2 mV per edge of the plan's budget. The UP and DN
+slopes fitted apart still agree within 1.1 % at every corner, so the shift
+shows up in the net charge at zero phase error, not in the gain.
+
+Net charge at zero phase error at the window edges
+--------------------------------------------------
+
+The net charge per cycle at zero phase error falls by about 11 fC/V of output
+voltage at every corner, so the 4 fC limit is missed at 1.15 V at ss_hot
+(5.19 fC) and ff_cold (4.12 fC). The X step of both sources, the channel
+charge of the large cascodes and the rail kicks all scale with the distance of
+the output from the dump node. Three recorded attempts, each on the charge
+bench at ss_hot:
+
+====  ===================================================  =====================
+Run   Change                                               q0 at 0.45/0.8/1.15 V
+====  ===================================================  =====================
+base  first cut as committed                               3.70 / -1.65 / -5.19
+1     triode bias devices 1.5 times wider (source Vds      5.77 / 1.31 / -2.37
+      0.21 V at ss_hot, cascode knee further away)
+2     as 1, turn-off devices twice as strong               6.57 / 2.23 / -1.38
+3     as 2, turn-on devices 1.5 times as strong            1.30 / -3.18 / -6.85
+====  ===================================================  =====================
+
+Every attempt moves the whole curve but keeps its 8 fC spread, so the row
+stays pending with the first cut's figures. A smaller unit (less C_X) or a
+dump node that follows the output would be needed.
+
+Charge sweep needs a tighter tolerance
+--------------------------------------
+
+With ngspice's default reltol of 1e-3 the least gain between neighbouring
+steps read between -52 and 99 uA for the same circuit at maximum steps of
+200 ps, 50 ps and 20 ps, because a 20 ps step moves only 2 fC. With
+``reltol=1e-4`` the figures agree within 0.1 uA and 0.05 fC from 20 ps to
+500 ps of maximum step, so the charge bench uses 1e-4 and 500 ps.
+
+Pad diodes pulled the loop filter
+---------------------------------
+
+The lock bench first settled with DIV 2 ns ahead of REF. The filter alone, with
+the pad load and no pump, showed the cause: after 0.5 us the pad sat 45 mV
+away from C1, held there by a few uA that no element should carry. The kit's
+plain sky130_fd_pr__diode_pd2nw_05v5 carries a series resistance of 0.6 nohm,
+and the huge conductance of its inner node turns rounding errors into
+microamperes. The pad load now uses the kit's ESD variants
+(sky130_fd_pr__diode_pd2nw_05v5_esd and sky130_fd_pr__diode_pw2nd_05v5_esd),
+whose inner diode has no series resistance, and the filter then settles to
+within 0.01 mV.
+
+VCO model of the lock bench
+---------------------------
+
+A first model used the XSPICE ``square`` oscillator. In the closed loop ngspice
+stopped with a timestep too small at 117 ns, since the model requests
+breakpoints from a frequency that changes inside the step. It was replaced by
+two analog phase integrators, one active while the other tracks it less one
+cycle, so that no node holds more than 1.25 cycles.
+
+The first version of that model lost up to 0.7 cycle at a hand-over when the
+control voltage moved. The select node lingered near 0.5, where both
+integrators tracked each other and pulled each other down. Tracking is now
+enabled only with the select beyond 0.1 or 0.9, and the select is made
+bistable, so that the phase follows the integral of the frequency within 10 ps
+over 3 us of a pulsed control voltage at a 20 ps maximum step.
+
+PFD reset path starved stage by stage
+-------------------------------------
+
+A reset path of two-sided starved inverters with 1 um starve devices gave
+t_ov of 0.57 to 1.02 ns over the corners, because charge sharing and switching
+thresholds set the delay rather than C*V/I. The reset path now keeps one
+starved current running and steers it into the NAND node and then into the
+delay node, which gives 0.557 to 0.607 ns. Three gates that sense the ramps
+near mid-supply are plain CMOS.
