@@ -16,9 +16,9 @@ xcvbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 $ 3.3 pF
 
 * start and vcn branch, fed from an uncascoded copy so that IREF alone starts it
 xmnst pm VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ same W/L as a unit
-xmpm1 pm pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpm1 pm pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode of the start mirror
 xmpm2 VCN pm VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 100 uA, to take the cascode gate charge
-xmpm3 VSN pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpm3 VSN pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA to the VSN diode
 xmncn VCN VCN ycn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ a dn cascode at its current
 xmnyn ycn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, sets the dn unit drain voltage
 xcvcn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 $ 10 pF for the cascode gate charge
@@ -30,13 +30,13 @@ xmpcp VCP VCP ycp VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=8 ad=14.5 as=18.12 
 xcvcp VCP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 $ 10 pF for the cascode gate charge
 
 * starve rails for the pfd reset path
-xmnsp VSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xmnsp VSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 25 uA to the VSP diode
 xmpsp VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for VSP
 xmnsn VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for VSN
 
 * dump divider at 0.44 VDD
-xrdt VDD DUMP VSS sky130_fd_pr__res_high_po w=0.69 l=48
-xrdb DUMP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrdt VDD DUMP VSS sky130_fd_pr__res_high_po w=0.69 l=48 $ upper leg, 22 kohm
+xrdb DUMP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=37.5 $ lower leg, 17.6 kohm, 0.44 of the supply
 xcdmp DUMP VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5 pF
 
 .ends padtrac_bias
