@@ -20,13 +20,14 @@ vtest_dn test_dn 0 0
 vtest test 0 0.8
 vmeter out pad 0
 vout pad 0 0.8
+.csparam vdd_level = {vdd}
 
 .control
 set num_threads=1
 dc vout 0.45 1.15 0.01
 let iup = i(vmeter)
 alter vup dc=0
-alter vdn dc=$&vdd
+alter vdn dc=$&vdd_level
 dc vout 0.45 1.15 0.01
 let idn = -i(vmeter)
 let error = 200*abs(dc1.iup - idn)/(dc1.iup + idn)
@@ -34,6 +35,5 @@ let mismatch_pct = vecmax(error)
 let iup_mid_ua = 1e6*dc1.iup[35]
 let idn_mid_ua = 1e6*idn[35]
 print mismatch_pct iup_mid_ua idn_mid_ua
-print dc1.iup[0] dc1.iup[70] idn[0] idn[70] error[0] error[70]
 .endc
 .end
