@@ -118,8 +118,9 @@ The first version of that model lost up to 0.7 cycle at a hand-over when the
 control voltage moved. The select node lingered near 0.5, where both
 integrators tracked each other and pulled each other down. Tracking is now
 enabled only with the select beyond 0.1 or 0.9, and the select is made
-bistable, so that the phase follows the integral of the frequency within 10 ps
-over 3 us of a pulsed control voltage at a 20 ps maximum step.
+bistable. Driven by a pulsed control voltage at a 20 ps maximum step, the edges
+now trail the integral of the frequency by a fixed 10 ps (the output filter),
+which moved by less than 1 ps over 3 us.
 
 PFD reset path starved stage by stage
 -------------------------------------
