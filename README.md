@@ -56,9 +56,9 @@ testbench and the tester procedure start that way.
 
 ## Results
 
-All figures below come from one CI run (`make test`, `signoff run
-signoff/padtrac.toml`) of revision 249e1a9 on 2026-12-19, and every one is
-from the schematic, since no block is drawn yet. Each is the worst over the
+All figures below come from the CI run (`.ci/run`, which runs `make test` and
+so `signoff run signoff/padtrac.toml`) of revision ce4507e on 2026-12-20, and
+every one is from the schematic, since no block is drawn yet. Each is the worst over the
 five corners (and output voltages) that its row names. The real-number model
 is not built, so no figure comes from it.
 
