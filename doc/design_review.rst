@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work began, and a second reading of the
 plan and the specification added four more cases (C1 to C4). Each finding is
 listed with its failing case, its severity, the fix that the design carries,
-and the bench or run that covers it. Figures are from schematic simulations
-with ``signoff sim`` of the first cut.
+and the bench or run that covers it. Every figure is from the schematic. Row
+figures come from the CI run of revision ce4507e (``.ci/run``), and the others
+(the cases shown failing, node voltages, rail excursions) from single runs of
+the named bench with ``signoff sim`` on the same circuits.
 
 First review
 ------------
