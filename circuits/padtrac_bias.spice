@@ -15,7 +15,7 @@ xrvbp vbpd VBP VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ filter, no dc current
 xcvbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 $ 3.3 pF
 
 * start and vcn branch, fed from an uncascoded copy so that IREF alone starts it
-xmnst pm VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ same W/L as a unit
+xmnst pm VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ one dn unit, 25 uA
 xmpm1 pm pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode of the start mirror
 xmpm2 VCN pm VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 100 uA, to take the cascode gate charge
 xmpm3 VSN pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA to the VSN diode
@@ -24,13 +24,16 @@ xmnyn ycn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 xcvcn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 $ 10 pF for the cascode gate charge
 
 * vcp branch
-xmnsk VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 100 uA, to take the cascode gate charge
+xmnsk1 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ four dn units, 100 uA for the cascode gate charge
+xmnsk2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xmnsk3 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xmnsk4 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xmpyp ycp VCP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ triode, sets the up unit drain voltage
 xmpcp VCP VCP ycp VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=8 ad=14.5 as=18.12 pd=102.3 ps=127.9 $ an up cascode at its current
 xcvcp VCP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 $ 10 pF for the cascode gate charge
 
 * starve rails for the pfd reset path
-xmnsp VSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 25 uA to the VSP diode
+xmnsp VSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ one dn unit, 25 uA to the VSP diode
 xmpsp VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for VSP
 xmnsn VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for VSN
 
