@@ -131,3 +131,41 @@ thresholds set the delay rather than C*V/I. The reset path now keeps one
 starved current running and steers it into the NAND node and then into the
 delay node, which gives 0.557 to 0.607 ns. Three gates that sense the ramps
 near mid-supply are plain CMOS.
+
+Drawn core: links from the arrays were open
+-------------------------------------------
+
+The first layout of padtrac_core did not match its schematic: the extraction
+(``signoff extract signoff/core.toml padtrac_core``) held 53 nets against 46,
+with the X nodes, the reference and feed drains, the PMOS diode drain, pm and
+VSP each split in two. The metal 3 links from the array straps down to the
+cascode rows and the channels landed on the metal 2 straps without a via.
+Every pin on an array strap now draws its own via, and the next extraction
+matched.
+
+Drawn core: one-sided device cells are off centre
+-------------------------------------------------
+
+The first layout that matched failed DRC with 101 metal 1 spacing errors in
+the kit's KLayout deck and 815 in Magic's. The device generator centres a cell
+on its diffusion and both rows of gate contacts, so a cell drawn with gate
+contacts on one side only has its diffusion 0.18 um (PMOS) or 0.155 um (NMOS)
+away from the cell origin, and the gate bars and straps drawn from the
+diffusion missed. Cells are now placed with that offset. The same run found
+metal 3 0.295 um from a gate via stack at the first track of each channel
+(first track moved to 1.35 um from the device edge), single pins below the
+metal 3 minimum area (TUP and TDN, now padded) and tap contacts 0.1 um from
+the end of a tap strip (0.15 um now).
+
+Drawn core: latch-up distance in the driver rows
+------------------------------------------------
+
+Magic's rules then reported 16 N-diffusions more than 15 um from a P-tap
+(LU.2) and 33 P-diffusions more than 15 um from an N-tap (LU.3). The logic
+gates shared rows with the 20 um turn-on NMOS (UP side) and the 26 um
+low-threshold PMOS (DN side) and sat at the channel edge of those rows, up to
+27 um from the row's tap, and the tall devices themselves reached 20 to 26 um
+from it. The short devices of those rows now stand on their tap rail, and each
+tall driver has a tap column beside it, tied to the row's tap through local
+interconnect (under the VCP rail of the UP turn-on row, which has no contact to
+metal there). DRC is clean in both decks since.
