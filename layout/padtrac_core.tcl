@@ -134,9 +134,9 @@ proc devcell {model w l nf top bottom} {
     }
     return $cellof($key)
 }
-proc place {cell x y {orient ""}} {
+proc place {cell x y} {
     box [f $x]um [f $y]um [f $x]um [f $y]um
-    if {$orient eq ""} {getcell $cell child 0 0} else {getcell $cell $orient child 0 0}
+    getcell $cell child 0 0
 }
 
 # finger pitch, gate contact offset and gate pad half width of a size
@@ -222,7 +222,6 @@ proc dev {name x args} {
 # common strap over the odd columns of several row devices (the X nodes)
 proc xstrap {net names px} {
     global row
-    set y ""
     set xs {}
     foreach {name x} $names {
         lassign [mosgeom $name] model w l nf wf dx gpc ph
@@ -236,7 +235,6 @@ proc xstrap {net names px} {
 
 # kit guard ring around a rectangle, metal 1 on all four sides
 proc ring {kind x0 y0 x1 y1 {sides {80 80 80 80}}} {
-    global sky130::ruleset
     if {$kind eq "n"} {
         set p {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
     } else {
@@ -355,9 +353,11 @@ proc arrayspan {key count centre} {
 # floorplan
 
 # The UP/DN ratio is set by the feed, the pmos diode and the two sources, and
-# the reference diode cancels from it. So the pmos diode sits at the centroid
-# of the four up units, the feed at the centroid of the four dn units, and the
-# reference next to the feed; the start, VSP and VCP copies fill the ends.
+# the reference diode cancels from it. So in each one-row array the diode
+# sits at the centroid of the four up units and the feed at the centroid of
+# the four dn units, which cancels a linear gradient in both directions. The
+# reference and the start copy flank the feed, the VSP copy and the four VCP
+# sinks fill the ends.
 set pslots {dummy mpu1 mpu2 mpdi mpu3 mpu4 dummy}
 set nslots {dummy mnsk1 mnsk2 mnsp mnd1 mnd2 mnref mnfd mnst mnd3 mnd4 mnsk3 mnsk4 dummy}
 set pcentre [lsearch $pslots mpdi]
