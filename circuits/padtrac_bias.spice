@@ -34,7 +34,7 @@ xcvcp VCP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 $ 10 pF for the cascode g
 
 * starve rails for the pfd reset path
 xmnsp VSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ one dn unit, 25 uA to the VSP diode
-xmpsp VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for VSP
+xmpsp VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two 4 um fingers, the pfd's pull-up starve unit, which a single 8 um finger misses by 9 to 15 %
 xmnsn VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for VSN
 
 * dump divider at 0.44 VDD

@@ -131,3 +131,37 @@ thresholds set the delay rather than C*V/I. The reset path now keeps one
 starved current running and steers it into the NAND node and then into the
 delay node, which gives 0.557 to 0.607 ns. Three gates that sense the ramps
 near mid-supply are plain CMOS.
+
+Pull-up starves of the PFD ran 9 to 15 % fast
+---------------------------------------------
+
+The bias bench reads every branch with a replica of its current-setting device
+held at the node voltages probed in the assembled chip. With the VSP diode
+drawn as one 8 um finger, the PFD's 4 um pull-up starves, which should carry
+half its 25 uA, gave 13.9 uA at tt, 14.4 uA at ff_cold and 13.6 uA at ss_cold
+(schematic, replica at the diode's own drain voltage). A 4 um finger does not
+track an 8 um one, for the same reason that the first cut's L = 1 um copies
+missed. The VSP diode is now two 4 um fingers, and the pull-up starves read
+12.7 uA at tt, 13.0 uA at ff_cold and 12.4 uA at ss_cold, within 0.2 % of half
+the VSP branch.
+
+The bias branches themselves are whole DN units at L = 2.5 um, or whole
+fingers of the start mirror's PMOS diode. At the five corners (bias bench,
+schematic) they carry:
+
+=======  ======  ======  ======  ======  ======  ======  ======  ======
+Corner   start   VSP     VSN     feed    VCP     VCN     UP      DN
+=======  ======  ======  ======  ======  ======  ======  ======  ======
+design   25      25      25      25      100     100     100     100
+tt       25.44   25.47   25.23   25.00   100.19  99.93   100.01  100.02
+ss_cold  24.86   24.91   24.44   24.98   93.45   96.93   99.91   100.01
+ss_hot   25.05   25.08   24.75   25.01   97.97   97.13   100.02  100.03
+ff_cold  26.00   26.03   25.88   25.01   102.54  102.63  100.02  100.02
+ff_hot   25.76   25.78   25.78   25.02   101.83  101.87  100.09  100.06
+=======  ======  ======  ======  ======  ======  ======  ======  ======
+
+All currents are in uA. The worst error is the VCP branch at ss_cold
+(6.5 %), whose four sink units sit at 0.10 V of drain voltage there (VCP) and
+leave saturation. The PFD's steering starve, a 10 um copy of the 4 um VSN
+diode, reads 59.3 to 68.1 uA against 62.5 uA (8.9 % high at ff_cold) for the
+same finger-width reason.
