@@ -165,3 +165,36 @@ All currents are in uA. The worst error is the VCP branch at ss_cold
 leave saturation. The PFD's steering starve, a 10 um copy of the 4 um VSN
 diode, reads 59.3 to 68.1 uA against 62.5 uA (8.9 % high at ff_cold) for the
 same finger-width reason.
+
+Overlap measured on the assembled chip
+--------------------------------------
+
+The first overlap bench fed the PFD from ideal 25 uA sources and read 0.56 to
+0.61 ns, while the first cut's bias, whose copies carried about 60 % of their
+design current, stretched t_ov to 0.80 to 0.89 ns. The overlap bench now runs
+the whole padtrac with its own bias, after the clearing sequence, with both
+clocks in phase through kit buffers, and reads the third pulse of each output
+(the second differs by at most 1.1 ps). With whole-unit copies it gives
+(overlap bench, schematic, 20 ps maximum step):
+
+==============  ===========  ===========  ==========
+Corner          t_ov UP, ns  t_ov DN, ns  skew, ps
+==============  ===========  ===========  ==========
+tt              0.574        0.574        0.06
+ss_cold         0.640        0.640        -0.07
+ss_hot          0.585        0.585        -0.01
+ff_cold         0.564        0.564        0.10
+ff_hot          0.570        0.570        0.07
+ff_hot_low      0.574        0.574        0.01
+ss_cold_rclow   0.641        0.641        -0.07
+ss_hot_rclow    0.585        0.585        -0.01
+ff_cold_rchigh  0.564        0.564        0.10
+ff_hot_rchigh   0.570        0.570        0.07
+sf_hot_low      0.631        0.630        0.11
+fs_hot_low      0.543        0.543        -0.09
+sf_cold_high    0.627        0.626        0.23
+fs_cold_high    0.528        0.528        0.06
+==============  ===========  ===========  ==========
+
+The last nine corners are crossed ones, run outside the sign-off
+configuration. A 10 ps maximum step moved t_ov at tt by 0.8 ps.
