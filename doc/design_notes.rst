@@ -198,3 +198,63 @@ fs_cold_high    0.528        0.528        0.06
 
 The last nine corners are crossed ones, run outside the sign-off
 configuration. A 10 ps maximum step moved t_ov at tt by 0.8 ps.
+
+DUMP is left as a passive divider
+---------------------------------
+
+The dump divider has a Thevenin resistance of 9.8 kohm, so a source that dumps
+alone pulls DUMP towards a rail: to 0.07 V in read UP and 1.69 V in read DN at
+tt, and from its settled 0.71 V down to 0.47 V and up to 0.94 V in the
+one-sided cycles of the charge sweep at ss_hot. A divider stiff enough to hold
+0.1 V would take about 440 uA, and a follower would bring a feedback amplifier
+with its own stability row, so the excursions were measured against a DUMP
+that cannot move. In a diagnostic copy of the core, never committed, the 5 pF
+MIM on DUMP was replaced by an ideal 1 uF capacitor, which keeps the divider's
+DC level and removes every excursion. Charge bench, schematic, with the core as
+in this revision:
+
+=============  ===============  ==============  ===============  ============  ===============
+Corner, OUT    DUMP range, V    slope, uA       UP/DN balance    q0, fC        least gain, uA
+=============  ===============  ==============  ===============  ============  ===============
+ss_hot, 1.15   0.479 to 0.938   99.03 (100.05)  1.72 % (0.01 %)  -8.37 (-8.43)  93.1 (93.2)
+ss_hot, 0.45   0.472 to 0.930   99.02 (100.06)  0.70 % (1.05 %)  9.51 (9.52)    90.0 (90.4)
+ff_cold, 0.45  0.665 to 1.073   100.05 (100.23) 0.70 % (0.73 %)  2.22 (2.20)    87.9 (87.6)
+=============  ===============  ==============  ===============  ============  ===============
+
+Figures in parentheses are with the stiff DUMP. The excursions cost at most
+1.7 points of the 5 % balance row, 1 uA of slope and 0.06 fC of zero-phase
+charge, so no row is lost by them and the divider stays. The zero-phase charge
+of 9.5 fC at 0.45 V and -8.4 fC at 1.15 V misses its limit with or without
+them, which is a matter for the pump.
+
+After a read mode
+-----------------
+
+The mode-change bench reads the settled DUMP level and zero-phase charge in
+the eighth cycle of normal operation, once DUMP has recovered from the first
+clearing sequence. It then holds read UP or read DN for 0.42 us with the clocks
+stopped, leaves it, runs the clearing sequence, restarts the clocks in phase
+and reads the same figures in the cycle that starts 0.5 us after the read mode
+ended. The clearing sequence itself holds UP for 40 ns and pulls DUMP down by
+about 0.4 V, which the divider restores with a time constant of about 50 ns.
+The first cycle after it carries up to 94 fC (ss_hot, after read UP), and the
+cycle at 0.5 us is within 0.8 mV and 0.11 fC of the settled figures at every
+corner (modechange bench, schematic):
+
+=======  =====  ===============  ================  ==============  ===============
+Corner   Read   DUMP error, mV   charge error, fC  settled q0, fC  first cycle, fC
+=======  =====  ===============  ================  ==============  ===============
+tt       UP     0.20             0.003             -1.54           -32.2
+tt       DN     0.26             0.002             -1.54           -2.3
+ss_cold  UP     0.76             0.031             -0.06           -41.0
+ss_cold  DN     0.42             0.030             -0.06           -0.6
+ss_hot   UP     0.14             0.001             -3.19           -94.4
+ss_hot   DN     0.24             0.003             -3.19           -4.0
+ff_cold  UP     0.11             0.112             -0.80           -4.0
+ff_cold  DN     0.13             0.013             -0.80           -1.9
+ff_hot   UP     0.24             0.006             -1.37           -21.4
+ff_hot   DN     0.24             0.000             -1.37           -2.9
+=======  =====  ===============  ================  ==============  ===============
+
+The rows hold DUMP within 2 mV, which moves the X-step charge by about
+0.03 fC, and the charge within 0.5 fC, an eighth of the zero-phase limit.
