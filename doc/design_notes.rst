@@ -213,13 +213,13 @@ MIM on DUMP was replaced by an ideal 1 uF capacitor, which keeps the divider's
 DC level and removes every excursion. Charge bench, schematic, with the core as
 in this revision:
 
-=============  ===============  ==============  ===============  ============  ===============
-Corner, OUT    DUMP range, V    slope, uA       UP/DN balance    q0, fC        least gain, uA
-=============  ===============  ==============  ===============  ============  ===============
-ss_hot, 1.15   0.479 to 0.938   99.03 (100.05)  1.72 % (0.01 %)  -8.37 (-8.43)  93.1 (93.2)
-ss_hot, 0.45   0.472 to 0.930   99.02 (100.06)  0.70 % (1.05 %)  9.51 (9.52)    90.0 (90.4)
-ff_cold, 0.45  0.665 to 1.073   100.05 (100.23) 0.70 % (0.73 %)  2.22 (2.20)    87.9 (87.6)
-=============  ===============  ==============  ===============  ============  ===============
+=============  ==============  ===============  ===============  =============  ==============
+Corner, OUT    DUMP range, V   slope, uA        UP/DN balance    q0, fC         least gain, uA
+=============  ==============  ===============  ===============  =============  ==============
+ss_hot, 1.15   0.479 to 0.938  99.03 (100.05)   1.72 % (0.01 %)  -8.37 (-8.43)  93.1 (93.2)
+ss_hot, 0.45   0.472 to 0.930  99.02 (100.06)   0.70 % (1.05 %)  9.51 (9.52)    90.0 (90.4)
+ff_cold, 0.45  0.665 to 1.073  100.05 (100.23)  0.70 % (0.73 %)  2.22 (2.20)    87.9 (87.6)
+=============  ==============  ===============  ===============  =============  ==============
 
 Figures in parentheses are with the stiff DUMP. The excursions cost at most
 1.7 points of the 5 % balance row, 1 uA of slope and 0.06 fC of zero-phase
