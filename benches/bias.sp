@@ -55,12 +55,15 @@ xrep_steer rep_steer rep_vsn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 
 vrep_steer rep_steer 0 0
 xrep_pullup rep_pullup rep_vsp rep_supply rep_supply sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vrep_pullup rep_pullup 0 0
+xrep_divider rep_supply rep_dump 0 sky130_fd_pr__res_high_po w=0.69 l=48
+vrep_dump rep_dump 0 0
 
 .control
 set num_threads=1
 save v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.xbias.pm) v(xdut.vsp) v(xdut.vsn)
 + v(xdut.xcore.vcp) v(xdut.xcore.vcn) v(xdut.xcore.xbias.xnr) v(xdut.xcore.xbias.xnf)
 + v(xdut.xcore.xpump.xp) v(xdut.xcore.xpump.xn) v(xdut.xpfd.steer) v(xdut.up) v(xdut.dn)
++ v(xdut.xcore.dump) i(vdd) i(vrep_dump)
 + i(vrep_reference) i(vrep_start) i(vrep_feed) i(vrep_vsp_drain) i(vrep_vcp) i(vrep_dn)
 + i(vrep_up) i(vrep_vsn_drain) i(vrep_vcn) i(vrep_steer) i(vrep_pullup)
 tran 1n 500n 0 5n
@@ -81,6 +84,8 @@ let steer = -1
 let up_level = -1
 let dn_level = -1
 let vbn_drift = -1
+let dump = -1
+let idle_supply = 1
 meas tran vbn avg v(xdut.xcore.vbn) from=400n to=500n
 meas tran vbp avg v(xdut.xcore.vbp) from=400n to=500n
 meas tran pm avg v(xdut.xcore.xbias.pm) from=400n to=500n
@@ -96,13 +101,15 @@ meas tran steer avg v(xdut.xpfd.steer) from=400n to=500n
 meas tran up_level max v(xdut.up) from=400n to=500n
 meas tran dn_level max v(xdut.dn) from=400n to=500n
 meas tran vbn_drift pp v(xdut.xcore.vbn) from=400n to=500n
+meas tran dump avg v(xdut.xcore.dump) from=400n to=500n
+meas tran idle_supply avg i(vdd) from=400n to=500n
 
 let failed = 0
 if (vbn <= 0) or (vbp <= 0) or (pm <= 0) or (vsp <= 0) or (vsn <= 0) or (vcp <= 0) or (vcn <= 0)
   echo "bias: a bias voltage was not measured"
   let failed = 1
 end
-if (xnr <= 0) or (xnf <= 0) or (xp <= 0) or (xn <= 0) or (steer <= 0) or (up_level < -0.1) or (dn_level < -0.1) or (vbn_drift < 0)
+if (xnr <= 0) or (xnf <= 0) or (xp <= 0) or (xn <= 0) or (steer <= 0) or (dump <= 0) or (up_level < -0.1) or (dn_level < -0.1) or (vbn_drift < 0) or (idle_supply >= 0)
   echo "bias: a drain voltage or logic level was not measured"
   let failed = 1
 end
@@ -137,6 +144,7 @@ alter vrep_vsn_drain dc = vsn
 alter vrep_vcn dc = vcn
 alter vrep_steer dc = steer
 alter vrep_pullup dc = vsp
+alter vrep_dump dc = dump
 op
 setplot tran1
 
@@ -152,6 +160,8 @@ let up_ua = 4e6*op1.i(vrep_up)
 let dn_ua = -4e6*op1.i(vrep_dn)
 let steer_ua = -1e6*op1.i(vrep_steer)
 let pullup_ua = 1e6*op1.i(vrep_pullup)
+let divider_ua = 1e6*op1.i(vrep_dump)
+let idle_supply_ua = -1e6*idle_supply
 
 let currents = vector(8)
 let currents[0] = start_ua
@@ -195,5 +205,6 @@ end
 
 print error_pct start_ua vsp_ua vsn_ua feed_ua vcp_ua vcn_ua up_ua dn_ua
 print steer_ua steer_error_pct pullup_ua pullup_error_pct reference_ua
+print divider_ua idle_supply_ua
 .endc
 .end

@@ -258,3 +258,34 @@ ff_hot   DN     0.24             0.000             -1.37           -2.9
 
 The rows hold DUMP within 2 mV, which moves the X-step charge by about
 0.03 fC, and the charge within 0.5 fC, an eighth of the zero-phase limit.
+
+Supply budget with whole-unit copies
+------------------------------------
+
+With every copy built from whole units the supply current at tt rose from the
+first cut's 0.411 mA to 0.545 mA (supply bench, schematic), which leaves
+55 uA under the 0.6 mA limit. The bias bench gives each static branch with the
+clocks idle, and its replica currents add up to the idle supply current that
+it measures. The switching part is the supply bench's figure less the idle
+current.
+
+=====================================================  ============
+Branch at tt (bias and supply benches, schematic)      Current, uA
+=====================================================  ============
+UP source, dumping (the DN source is fed from DUMP)    100.0
+feed to the PMOS diode                                 25.0
+start branch                                           25.4
+VSP                                                    25.5
+VSN                                                    25.2
+VCP branch                                             100.2
+VCN branch                                             99.9
+dump divider                                           43.6
+PFD steering starve                                    65.6
+idle total, bias bench                                 510.5
+PFD, drivers and cascode gate charge at 37.1 MHz       34.5
+total, supply bench                                    545.0
+=====================================================  ============
+
+The PFD's steering starve, which runs whenever the PFD idles, is the largest
+item that the plan did not list. It is 2.5 VSN units and runs 5 % above its
+62.5 uA design value at tt.
