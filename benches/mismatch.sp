@@ -24,16 +24,27 @@ vout pad 0 0.8
 
 .control
 set num_threads=1
-dc vout 0.45 1.15 0.01
+dc vout 0.45 1.15 0.07
 let iup = i(vmeter)
 alter vup dc=0
 alter vdn dc=$&vdd_level
-dc vout 0.45 1.15 0.01
+dc vout 0.45 1.15 0.07
 let idn = -i(vmeter)
+
+* both sweeps must hold the window edges and the middle
+let points = length(v(pad))
+let middle = floor(points/2)
+let window_error = abs(v(pad)[0] - 0.45) + abs(v(pad)[points - 1] - 1.15) + abs(v(pad)[middle] - 0.8)
+let window_error = window_error + abs(dc1.v(pad)[0] - 0.45) + abs(dc1.v(pad)[length(dc1.v(pad)) - 1] - 1.15)
+if (points < 11) or (length(dc1.v(pad)) <> points) or (window_error > 1m)
+  echo "mismatch: the sweep misses the window edges or its middle"
+  quit 1
+end
+
 let error = 200*abs(dc1.iup - idn)/(dc1.iup + idn)
 let mismatch_pct = vecmax(error)
-let iup_mid_ua = 1e6*dc1.iup[35]
-let idn_mid_ua = 1e6*idn[35]
+let iup_mid_ua = 1e6*dc1.iup[middle]
+let idn_mid_ua = 1e6*idn[middle]
 print mismatch_pct iup_mid_ua idn_mid_ua
 .endc
 .end
