@@ -289,3 +289,31 @@ total, supply bench                                    545.0
 The PFD's steering starve, which runs whenever the PFD idles, is the largest
 item that the plan did not list. It is 2.5 VSN units and runs 5 % above its
 62.5 uA design value at tt.
+
+Run time of the short sweeps
+----------------------------
+
+The mismatch bench swept the pad over 71 points for each source. Its figure is
+the worst point of the window, and in all 30 samples at ss_cold the worst
+point was a window edge, so the sweep now takes 11 points at 70 mV steps that
+include 0.45, 0.8 and 1.15 V, and the deck fails if a sweep misses one of
+them. The 30 samples at ss_cold give the same figure to every printed digit
+(2.690 % mean + 3 sigma, schematic), and a run at tt without samples takes
+1.8 s of CPU instead of 3.6 s.
+
+The lock bench ran 10 us. Its figure, the mean phase error over the last 32
+reference cycles, is 15.08 ps at tt and 29.66 ps at ss_hot, the worst of the
+five corners, after 10 us, and 15.50 ps and 29.66 ps after 6 us (lock bench,
+schematic). The run now stops at 6 us, which takes 150 s of CPU at tt instead
+of 220 s.
+
+PFD steering starve in 2 um fingers
+-----------------------------------
+
+A diagnostic copy drew the PFD's steering starve as five 2 um fingers and the
+VSN diode as two, so that the 2.5:1 copy is made of whole fingers. The bias
+bench (schematic) then read 61.3, 64.1 and 57.0 uA at tt, ff_cold and ss_cold
+against 65.6, 68.1 and 62.4 uA as drawn. The idle drain of the starve sits at
+0.27 V at ss_cold, where the copy leaves saturation, so the finger width is
+not its only error. Because t_ov stays between 0.53 and 0.64 ns at every
+corner and crossed corner as drawn, the PFD was left unchanged.
