@@ -317,3 +317,28 @@ against 65.6, 68.1 and 62.4 uA as drawn. The idle drain of the starve sits at
 0.27 V at ss_cold, where the copy leaves saturation, so the finger width is
 not its only error. Because t_ov stays between 0.53 and 0.64 ns at every
 corner and crossed corner as drawn, the PFD was left unchanged.
+
+Crossed corners
+---------------
+
+The short benches were run once at nine crossed corners of a design-time
+configuration (process against supply, temperature and the passives' corner),
+which sign-off does not hold. Nothing failed. Worst figures (schematic):
+
+==========  =========================  =================  ==========================
+Bench       Figure                     Worst              Where
+==========  =========================  =================  ==========================
+overlap     t_ov, UP and DN            0.528 to 0.641 ns  all
+overlap     UP less DN width           0.23 ps            sf_cold_high
+bias        worst branch error         6.55 %             ss_cold_rclow (VCP branch)
+bias        PFD steering starve error  9.96 %             fs_cold_high
+clearing    residue                    0.017 %            ff_hot_rchigh
+startup     lesser test-pin current    99.91 uA           ss_cold_rclow
+leakage     net output leakage         0.107 nA           ff_hot_low, 1.15 V
+testpin     test-pin error             0.0036 %           ff_hot_rchigh
+modechange  DUMP error at 0.5 us       0.60 mV            ff_hot_rchigh, read DN
+modechange  charge error at 0.5 us     0.151 fC           ss_cold_rclow, read DN
+==========  =========================  =================  ==========================
+
+VCP sits at 0.13 V at ss_cold_rclow and 0.10 V at ss_cold, so the VCP
+branch's sink units work near their knee there.
