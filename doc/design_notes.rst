@@ -169,3 +169,214 @@ from it. The short devices of those rows now stand on their tap rail, and each
 tall driver has a tap column beside it, tied to the row's tap through local
 interconnect (under the VCP rail of the UP turn-on row, which has no contact to
 metal there). DRC is clean in both decks since.
+
+Pull-up starves of the PFD ran 9 to 15 % fast
+---------------------------------------------
+
+The bias bench reads every branch with a replica of its current-setting device
+held at the node voltages probed in the assembled chip. With the VSP diode
+drawn as one 8 um finger, the PFD's 4 um pull-up starves, which should carry
+half its 25 uA, gave 13.9 uA at tt, 14.4 uA at ff_cold and 13.6 uA at ss_cold
+(schematic, replica at the diode's own drain voltage). A 4 um finger does not
+track an 8 um one, for the same reason that the first cut's L = 1 um copies
+missed. The VSP diode is now two 4 um fingers, and the pull-up starves read
+12.7 uA at tt, 13.0 uA at ff_cold and 12.4 uA at ss_cold, within 0.2 % of half
+the VSP branch.
+
+The bias branches themselves are whole DN units at L = 2.5 um, or whole
+fingers of the start mirror's PMOS diode. At the five corners (bias bench,
+schematic) they carry:
+
+=======  ======  ======  ======  ======  ======  ======  ======  ======
+Corner   start   VSP     VSN     feed    VCP     VCN     UP      DN
+=======  ======  ======  ======  ======  ======  ======  ======  ======
+design   25      25      25      25      100     100     100     100
+tt       25.44   25.47   25.23   25.00   100.19  99.93   100.01  100.02
+ss_cold  24.86   24.91   24.44   24.98   93.45   96.93   99.91   100.01
+ss_hot   25.05   25.08   24.75   25.01   97.97   97.13   100.02  100.03
+ff_cold  26.00   26.03   25.88   25.01   102.54  102.63  100.02  100.02
+ff_hot   25.76   25.78   25.78   25.02   101.83  101.87  100.09  100.06
+=======  ======  ======  ======  ======  ======  ======  ======  ======
+
+All currents are in uA. The worst error is the VCP branch at ss_cold
+(6.5 %), whose four sink units sit at 0.10 V of drain voltage there (VCP) and
+leave saturation. The PFD's steering starve, a 10 um copy of the 4 um VSN
+diode, reads 59.3 to 68.1 uA against 62.5 uA (8.9 % high at ff_cold) for the
+same finger-width reason.
+
+Overlap measured on the assembled chip
+--------------------------------------
+
+The first overlap bench fed the PFD from ideal 25 uA sources and read 0.56 to
+0.61 ns, while the first cut's bias, whose copies carried about 60 % of their
+design current, stretched t_ov to 0.80 to 0.89 ns. The overlap bench now runs
+the whole padtrac with its own bias, after the clearing sequence, with both
+clocks in phase through kit buffers, and reads the third pulse of each output
+(the second differs by at most 1.1 ps). With whole-unit copies it gives
+(overlap bench, schematic, 20 ps maximum step):
+
+==============  ===========  ===========  ==========
+Corner          t_ov UP, ns  t_ov DN, ns  skew, ps
+==============  ===========  ===========  ==========
+tt              0.574        0.574        0.06
+ss_cold         0.640        0.640        -0.07
+ss_hot          0.585        0.585        -0.01
+ff_cold         0.564        0.564        0.10
+ff_hot          0.570        0.570        0.07
+ff_hot_low      0.574        0.574        0.01
+ss_cold_rclow   0.641        0.641        -0.07
+ss_hot_rclow    0.585        0.585        -0.01
+ff_cold_rchigh  0.564        0.564        0.10
+ff_hot_rchigh   0.570        0.570        0.07
+sf_hot_low      0.631        0.630        0.11
+fs_hot_low      0.543        0.543        -0.09
+sf_cold_high    0.627        0.626        0.23
+fs_cold_high    0.528        0.528        0.06
+==============  ===========  ===========  ==========
+
+The last nine corners are crossed ones, run outside the sign-off
+configuration. A 10 ps maximum step moved t_ov at tt by 0.8 ps.
+
+DUMP is left as a passive divider
+---------------------------------
+
+The dump divider has a Thevenin resistance of 9.8 kohm, so a source that dumps
+alone pulls DUMP towards a rail: to 0.07 V in read UP and 1.69 V in read DN at
+tt, and from its settled 0.71 V down to 0.47 V and up to 0.94 V in the
+one-sided cycles of the charge sweep at ss_hot. A divider stiff enough to hold
+0.1 V would take about 440 uA, and a follower would bring a feedback amplifier
+with its own stability row, so the excursions were measured against a DUMP
+that cannot move. In a diagnostic copy of the core, never committed, the 5 pF
+MIM on DUMP was replaced by an ideal 1 uF capacitor, which keeps the divider's
+DC level and removes every excursion. Charge bench, schematic, with the core as
+in this revision:
+
+=============  ==============  ===============  ===============  =============  ==============
+Corner, OUT    DUMP range, V   slope, uA        UP/DN balance    q0, fC         least gain, uA
+=============  ==============  ===============  ===============  =============  ==============
+ss_hot, 1.15   0.479 to 0.938  99.03 (100.05)   1.72 % (0.01 %)  -8.37 (-8.43)  93.1 (93.2)
+ss_hot, 0.45   0.472 to 0.930  99.02 (100.06)   0.70 % (1.05 %)  9.51 (9.52)    90.0 (90.4)
+ff_cold, 0.45  0.665 to 1.073  100.05 (100.23)  0.70 % (0.73 %)  2.22 (2.20)    87.9 (87.6)
+=============  ==============  ===============  ===============  =============  ==============
+
+Figures in parentheses are with the stiff DUMP. The excursions cost at most
+1.7 points of the 5 % balance row, 1 uA of slope and 0.06 fC of zero-phase
+charge, so no row is lost by them and the divider stays. The zero-phase charge
+of 9.5 fC at 0.45 V and -8.4 fC at 1.15 V misses its limit with or without
+them, which is a matter for the pump.
+
+After a read mode
+-----------------
+
+The mode-change bench reads the settled DUMP level and zero-phase charge in
+the eighth cycle of normal operation, once DUMP has recovered from the first
+clearing sequence. It then holds read UP or read DN for 0.42 us with the clocks
+stopped, leaves it, runs the clearing sequence, restarts the clocks in phase
+and reads the same figures in the cycle that starts 0.5 us after the read mode
+ended. The clearing sequence itself holds UP for 40 ns and pulls DUMP down by
+about 0.4 V, which the divider restores with a time constant of about 50 ns.
+The first cycle after it carries up to 94 fC (ss_hot, after read UP), and the
+cycle at 0.5 us is within 0.8 mV and 0.11 fC of the settled figures at every
+corner (modechange bench, schematic):
+
+=======  =====  ===============  ================  ==============  ===============
+Corner   Read   DUMP error, mV   charge error, fC  settled q0, fC  first cycle, fC
+=======  =====  ===============  ================  ==============  ===============
+tt       UP     0.20             0.003             -1.54           -32.2
+tt       DN     0.26             0.002             -1.54           -2.3
+ss_cold  UP     0.76             0.031             -0.06           -41.0
+ss_cold  DN     0.42             0.030             -0.06           -0.6
+ss_hot   UP     0.14             0.001             -3.19           -94.4
+ss_hot   DN     0.24             0.003             -3.19           -4.0
+ff_cold  UP     0.11             0.112             -0.80           -4.0
+ff_cold  DN     0.13             0.013             -0.80           -1.9
+ff_hot   UP     0.24             0.006             -1.37           -21.4
+ff_hot   DN     0.24             0.000             -1.37           -2.9
+=======  =====  ===============  ================  ==============  ===============
+
+The rows hold DUMP within 2 mV, which moves the X-step charge by about
+0.03 fC, and the charge within 0.5 fC, an eighth of the zero-phase limit.
+
+Supply budget with whole-unit copies
+------------------------------------
+
+With every copy built from whole units the supply current at tt rose from the
+first cut's 0.411 mA to 0.545 mA (supply bench, schematic), which leaves
+55 uA under the 0.6 mA limit. The bias bench gives each static branch with the
+clocks idle, and its replica currents add up to the idle supply current that
+it measures. The switching part is the supply bench's figure less the idle
+current.
+
+=====================================================  ============
+Branch at tt (bias and supply benches, schematic)      Current, uA
+=====================================================  ============
+UP source, dumping (the DN source is fed from DUMP)    100.0
+feed to the PMOS diode                                 25.0
+start branch                                           25.4
+VSP                                                    25.5
+VSN                                                    25.2
+VCP branch                                             100.2
+VCN branch                                             99.9
+dump divider                                           43.6
+PFD steering starve                                    65.6
+idle total, bias bench                                 510.5
+PFD, drivers and cascode gate charge at 37.1 MHz       34.5
+total, supply bench                                    545.0
+=====================================================  ============
+
+The PFD's steering starve, which runs whenever the PFD idles, is the largest
+item that the plan did not list. It is 2.5 VSN units and runs 5 % above its
+62.5 uA design value at tt.
+
+Run time of the short sweeps
+----------------------------
+
+The mismatch bench swept the pad over 71 points for each source. Its figure is
+the worst point of the window, and in all 30 samples at ss_cold the worst
+point was a window edge, so the sweep now takes 11 points at 70 mV steps that
+include 0.45, 0.8 and 1.15 V, and the deck fails if a sweep misses one of
+them. The 30 samples at ss_cold give the same figure to every printed digit
+(2.690 % mean + 3 sigma, schematic), and a run at tt without samples takes
+1.8 s of CPU instead of 3.6 s.
+
+The lock bench ran 10 us. Its figure, the mean phase error over the last 32
+reference cycles, is 15.08 ps at tt and 29.66 ps at ss_hot, the worst of the
+five corners, after 10 us, and 15.50 ps and 29.66 ps after 6 us (lock bench,
+schematic). The run now stops at 6 us, which takes 150 s of CPU at tt instead
+of 220 s.
+
+PFD steering starve in 2 um fingers
+-----------------------------------
+
+A diagnostic copy drew the PFD's steering starve as five 2 um fingers and the
+VSN diode as two, so that the 2.5:1 copy is made of whole fingers. The bias
+bench (schematic) then read 61.3, 64.1 and 57.0 uA at tt, ff_cold and ss_cold
+against 65.6, 68.1 and 62.4 uA as drawn. The idle drain of the starve sits at
+0.27 V at ss_cold, where the copy leaves saturation, so the finger width is
+not its only error. Because t_ov stays between 0.53 and 0.64 ns at every
+corner and crossed corner as drawn, the PFD was left unchanged.
+
+Crossed corners
+---------------
+
+The short benches were run once at nine crossed corners of a design-time
+configuration (process against supply, temperature and the passives' corner),
+which sign-off does not hold. Nothing failed. Worst figures (schematic):
+
+==========  =========================  =================  ==========================
+Bench       Figure                     Worst              Where
+==========  =========================  =================  ==========================
+overlap     t_ov, UP and DN            0.528 to 0.641 ns  all
+overlap     UP less DN width           0.23 ps            sf_cold_high
+bias        worst branch error         6.55 %             ss_cold_rclow (VCP branch)
+bias        PFD steering starve error  9.96 %             fs_cold_high
+clearing    residue                    0.017 %            ff_hot_rchigh
+startup     lesser test-pin current    99.91 uA           ss_cold_rclow
+leakage     net output leakage         0.107 nA           ff_hot_low, 1.15 V
+testpin     test-pin error             0.0036 %           ff_hot_rchigh
+modechange  DUMP error at 0.5 us       0.60 mV            ff_hot_rchigh, read DN
+modechange  charge error at 0.5 us     0.151 fC           ss_cold_rclow, read DN
+==========  =========================  =================  ==========================
+
+VCP sits at 0.13 V at ss_cold_rclow and 0.10 V at ss_cold, so the VCP
+branch's sink units work near their knee there.
