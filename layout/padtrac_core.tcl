@@ -114,10 +114,11 @@ proc rail {net x0 x1 y {tap ""}} {
     hwire m1 $x0 $x1 $y 0.48
 }
 
-# generated cells, one for each size and contact side
-proc devcell {model w l nf top bottom} {
+# generated cells, one for each size, contact side and metal coverage;
+# extra holds more generator parameters (viasrc is the odd columns' metal 1)
+proc devcell {model w l nf top bottom {extra {}}} {
     global cellof
-    set key "$model $w $l $nf $top $bottom"
+    set key "$model $w $l $nf $top $bottom $extra"
     if {![info exists cellof($key)]} {
         set p [sky130::sky130_fd_pr__${model}_defaults]
         dict set p w [expr {double($w)/$nf}]
@@ -126,6 +127,7 @@ proc devcell {model w l nf top bottom} {
         dict set p guard 0
         dict set p topc $top
         dict set p botc $bottom
+        set p [dict merge $p $extra]
         box 0 0 0 0
         magic::gencell sky130::sky130_fd_pr__$model generated {*}$p
         set cellof($key) [instance list celldef generated]
@@ -134,9 +136,30 @@ proc devcell {model w l nf top bottom} {
     }
     return $cellof($key)
 }
-proc place {cell x y} {
+proc place {cell x y {turn 0}} {
     box [f $x]um [f $y]um [f $x]um [f $y]um
-    getcell $cell child 0 0
+    getcell $cell $turn child 0 0
+}
+
+# A unit's drain columns keep their contacts over the middle only. Each
+# contact column is coupled to the gates on both sides along its length,
+# and the drain current is small enough for the uncontacted ends.
+proc middlecontacts {cell model wf nf dx keep} {
+    set diff [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
+    load $cell
+    foreach c [columns 0 $nf $dx 1] {
+        foreach side {1 -1} {
+            set y0 [expr {$side*$keep/2.0}]
+            bx [expr {$c - 0.085}] $y0 [expr {$c + 0.085}] [expr {$side*($wf/2.0 + 0.1)}]
+            erase ${diff}c
+            erase li
+            bx [expr {$c - 0.085}] $y0 [expr {$c + 0.085}] [expr {$side*$wf/2.0}]
+            paint $diff
+            bx [expr {$c - 0.085}] $y0 [expr {$c + 0.085}] [expr {$y0 + $side*0.1}]
+            paint li
+        }
+    }
+    load padtrac_core
 }
 
 # finger pitch, gate contact offset and gate pad half width of a size
@@ -252,42 +275,48 @@ proc trunkpoint {net y} {lappend ::trunky($net) [q $y]}
 # ---------------------------------------------------------------------------
 # current-source arrays
 
-# One row of identical units, a dummy unit at each end, a row of narrow
-# dummies above and below and one guard ring. Each unit's drain goes to a
-# strap on the row its net is given; supply on the even columns.
+# Pitch, widths and heights of a row of units. End fingers and the dummy rows
+# are one finger and one turned device; their diffusion is a unit's length
+# plus its two contact columns wide.
+proc arraygeom {key count centre} {
+    lassign [mosgeom $key] model w l nf wf dx gpc ph
+    set dw [expr {$nf*$dx + 0.29}]
+    set pitch [q [expr {$dw + 0.3}]]
+    set fw [expr {$l + 0.58}]
+    set x0 [expr {-$centre*$pitch - $dw/2.0 - 0.3 - $fw}]
+    set x1 [expr {($count - 1 - $centre)*$pitch + $dw/2.0 + 0.3 + $fw}]
+    set gap [expr {$wf/2.0 + 2*$gpc + 0.83}]
+    set yr [expr {$gap + $fw + 1.2}]
+    return [list $pitch $dw $fw $x0 $x1 $gap $yr [expr {$x0 - 1.3}] [expr {$x1 + 1.3}]]
+}
+
+# One row of identical units, a dummy finger at each end, one wide dummy
+# above and below, drawn turned so that its width runs along the row, and one
+# guard ring. The units' drain contacts and metal 1 stay in the middle of the
+# fingers, where each drain net has its own metal 2 track; the supply is
+# strapped on the even columns. Track offsets are in um from the row centre.
 proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
     global arr
     lassign [mosgeom $key] model w l nf wf dx gpc ph
-    set unit [devcell $model $w $l $nf 1 1]
-    set dummy [devcell $model [expr {2*$nf}] $l $nf 1 1]
-    set dw [expr {$nf*$dx + 0.29}]
-    set pitch [q [expr {$dw + 0.3}]]
+    lassign [arraygeom $key [llength $slots] $centre] pitch dw fw x0 x1 gap yr xl xr
+    set unit [devcell $model $w $l $nf 1 1 {viasrc 30}]
+    middlecontacts $unit $model $wf $nf $dx [expr {0.5*$wf}]
+    set finger [devcell $model $wf $l 1 1 1]
+    set dummy [devcell $model [q [expr {$x1 - $x0}]] $l 1 1 1]
     set n [llength $slots]
     set first [expr {-$centre*$pitch}]
     set last [expr {($n - 1 - $centre)*$pitch}]
     set pad [expr {$wf/2.0 + $gpc}]
-    set yd [expr {$pad + 0.165 + 0.5 + 1 + $gpc + 0.165}]
-    set yr [expr {$yd + 1 + $gpc + 0.165 + 0.7}]
-    set xl [expr {$first - $dw/2.0 - 0.8}]
-    set xr [expr {$last + $dw/2.0 + 0.8}]
+    set yd [expr {$gap + $fw/2.0}]
+    set xm [expr {($x0 + $x1)/2.0}]
 
-    foreach {net frac} $tracks {set ty($net) [expr {$yc + $frac*$wf}]}
+    foreach {net offset} $tracks {set ty($net) [expr {$yc + $offset}]}
     set ysup $ty($supply)
-    set active {}
     for {set k 0} {$k < $n} {incr k} {
         set name [lindex $slots $k]
         set x [expr {($k - $centre)*$pitch}]
         place $unit $x $yc
-        place $dummy $x [expr {$yc + $yd}]
-        place $dummy $x [expr {$yc - $yd}]
         foreach c [columns $x $nf $dx 0] {via1 $c $ysup}
-        if {$name eq "dummy"} {
-            set c0 [lindex [columns $x $nf $dx 0] 0]
-            set c1 [lindex [columns $x $nf $dx 0] end]
-            rect m1 [expr {$c0 - 0.115}] [expr {$yc - $pad - 0.115}] [expr {$c1 + 0.115}] [expr {$yc + $pad + 0.115}]
-            continue
-        }
-        lappend active $x
         set net [dict get $drains $name]
         foreach c [columns $x $nf $dx 1] {
             via1 $c $ty($net)
@@ -295,11 +324,26 @@ proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
         }
     }
 
+    # dummies tied to the supply
+    foreach x [list [expr {$x0 + $fw/2.0}] [expr {$x1 - $fw/2.0}]] {
+        place $finger $x $yc
+        set h [expr {($l + 0.29)/2.0}]
+        rect m1 [expr {$x - $h - 0.115}] [expr {$yc - $pad - 0.115}] [expr {$x + $h + 0.115}] [expr {$yc + $pad + 0.115}]
+        foreach c [list [expr {$x - $h}] [expr {$x + $h}]] {via1 $c $ysup}
+    }
+    foreach side {1 -1} {
+        place $dummy $xm [expr {$yc + $side*$yd}] 90
+        rect m1 [expr {$x0 - $gpc - 0.25}] [expr {$yc + $side*$gap}] [expr {$x1 + $gpc + 0.25}] [expr {$yc + $side*($gap + $fw)}]
+    }
+    set ex [expr {0.35*($xr - $xl)}]
+    rect m1 [expr {$xm - $ex}] [expr {$yc + $yd}] [expr {$xm + $ex}] [expr {$yc + $yr}]
+    rect m1 [expr {$xm - $ex}] [expr {$yc - $yd}] [expr {$xm + $ex}] [expr {$yc - $yr}]
+
     # drain straps, extended to their pins
     foreach net [array names span] {
         set xs $span($net)
         if {[info exists arr(pinx,$net)]} {lappend xs {*}$arr(pinx,$net)}
-        hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty($net) 0.6
+        hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty($net) 0.3
     }
 
     # supply strap to the trunks on both sides
@@ -308,9 +352,9 @@ proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
     via2 $arr(right,$supply) $ysup
     trunkpoint $supply $ysup
 
-    # gate bars over the active units; the top one leaves for the trunk
-    set gx0 [expr {[lindex $active 0] - ($nf - 1)*$dx/2.0 - $ph}]
-    set gx1 [expr {[lindex $active end] + ($nf - 1)*$dx/2.0 + $ph}]
+    # gate bars over the units; the top one leaves for the trunk
+    set gx0 [expr {$first - ($nf - 1)*$dx/2.0 - $ph}]
+    set gx1 [expr {$last + ($nf - 1)*$dx/2.0 + $ph}]
     rect m1 $gx0 [expr {$yc + $pad - 0.115}] $gx1 [expr {$yc + $pad + 0.225}]
     rect m1 $gx0 [expr {$yc - $pad + 0.115}] $gx1 [expr {$yc - $pad - 0.225}]
     set yv [expr {$yc + $pad + 0.055}]
@@ -320,17 +364,7 @@ proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
     via2 $arr(right,$gatenet) $yv
     trunkpoint $gatenet $yv
 
-    # dummy rows tied to the ring
-    set cx0 [expr {$first - $nf*$dx/2.0 - 0.115}]
-    set cx1 [expr {$last + $nf*$dx/2.0 + 0.115}]
-    set dh [expr {1 + $gpc + 0.115}]
-    rect m1 $cx0 [expr {$yc + $yd - $dh}] $cx1 [expr {$yc + $yd + $dh}]
-    rect m1 $cx0 [expr {$yc - $yd + $dh}] $cx1 [expr {$yc - $yd - $dh}]
-    set ex [expr {0.35*($xr - $xl)}]
-    set xm [expr {($xl + $xr)/2.0}]
-    rect m1 [expr {$xm - $ex}] [expr {$yc + $yd}] [expr {$xm + $ex}] [expr {$yc + $yr}]
-    rect m1 [expr {$xm - $ex}] [expr {$yc - $yd}] [expr {$xm + $ex}] [expr {$yc - $yr}]
-
+    if {$tapkind eq "n"} {rect nwell $xl [expr {$yc - $yr}] $xr [expr {$yc + $yr}]}
     ring $tapkind $xl [expr {$yc - $yr}] $xr [expr {$yc + $yr}]
     via1 $xl $ysup
     via1 $xr $ysup
@@ -339,14 +373,6 @@ proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
     set arr(xl) $xl
     set arr(xr) $xr
     foreach net [array names ty] {set arr(y,$net) $ty($net)}
-}
-
-# ring edges of an array of slots
-proc arrayspan {key count centre} {
-    lassign [mosgeom $key] model w l nf wf dx gpc ph
-    set dw [expr {$nf*$dx + 0.29}]
-    set pitch [q [expr {$dw + 0.3}]]
-    return [list [expr {-$centre*$pitch - $dw/2.0 - 0.8}] [expr {($count - 1 - $centre)*$pitch + $dw/2.0 + 0.8}] $pitch]
 }
 
 # ---------------------------------------------------------------------------
@@ -358,11 +384,11 @@ proc arrayspan {key count centre} {
 # the four dn units, which cancels a linear gradient in both directions. The
 # reference and the start copy flank the feed, the VSP copy and the four VCP
 # sinks fill the ends.
-set pslots {dummy mpu1 mpu2 mpdi mpu3 mpu4 dummy}
-set nslots {dummy mnsk1 mnsk2 mnsp mnd1 mnd2 mnref mnfd mnst mnd3 mnd4 mnsk3 mnsk4 dummy}
+set pslots {mpu1 mpu2 mpdi mpu3 mpu4}
+set nslots {mnsk1 mnsk2 mnsp mnd1 mnd2 mnref mnfd mnst mnd3 mnd4 mnsk3 mnsk4}
 set pcentre [lsearch $pslots mpdi]
 set ncentre [lsearch $nslots mnfd]
-lassign [arrayspan unit_n [llength $nslots] $ncentre] nleft nright npitch
+lassign [arraygeom unit_n [llength $nslots] $ncentre] npitch - - - - - - nleft nright
 
 # trunks beside the nmos array
 set x [expr {$nright + 3.5}]
@@ -409,7 +435,7 @@ set arr(pinx,xnr) [expr {$xcr + 0.75}]
 set arr(pinx,pm) $xpm
 unitarray unit_n $nslots $ncentre 0 \
     {mnsk1 kl mnsk2 kl mnsp VSP mnd1 xn mnd2 xn mnref xnr mnfd xnf mnst pm mnd3 xn mnd4 xn mnsk3 kr mnsk4 kr} \
-    {xnf 0.36 VSS 0.12 xnr -0.12 pm -0.12 VSP -0.12 xn -0.36 kl -0.36 kr -0.36} VSS p VBN
+    {xnf 0.9 xnr 0 pm 0 VSP 0 xn -0.9 kl -0.9 kr -0.9 VSS 3} VSS p VBN
 set ntop $arr(top)
 set nbottom $arr(bottom)
 strappin xn 0 $arr(y,xn)
@@ -432,12 +458,10 @@ hwire m2 $kr $trunkx(right,VCP) $arr(y,kr) 0.6
 via2 $trunkx(right,VCP) $arr(y,kr)
 trunkpoint VCP $arr(y,kr)
 
-set wfp [lindex [mosgeom unit_p] 4]
-lassign [mosgeom unit_p] - - - - - - gpcp
-set ypa [q [expr {$ntop + 2.5 + $wfp/2.0 + $gpcp + 0.165 + 0.5 + 1 + $gpcp + 0.165 + 0.7}]]
+set ypa [q [expr {$ntop + 2.5 + [lindex [arraygeom unit_p [llength $pslots] $pcentre] 6]}]]
 set arr(pinx,xpd) [expr {$xcd + [lindex [mosgeom mpcd] 3]*[lindex [mosgeom mpcd] 5]/2.0 + 0.75}]
 unitarray unit_p $pslots $pcentre $ypa {mpu1 xp mpu2 xp mpdi xpd mpu3 xp mpu4 xp} \
-    {xp 0.33 VDD 0.1 xpd -0.13} VDD n VBP
+    {xp 0.6 xpd -0.6 VDD -4.5} VDD n VBP
 set ptop $arr(top)
 strappin xp 0 $arr(y,xp)
 strappin xpd $arr(pinx,xpd) $arr(y,xpd)
