@@ -192,15 +192,24 @@ proc strappin {net x y {channel ""}} {via2 $x $y; pin $net $x $y $channel}
 # A row transistor. Its gate contacts face the row's channel. Each diffusion
 # net (A on the even columns, B on the odd ones) is strapped on metal 2 to a
 # pin beside the device, or run on metal 1 to the rail when written =NET.
+# With xfar set, the B columns keep that percentage of their metal 1 at the
+# far end for a common strap, and the A columns their metal 1 at the channel
+# end, so that the two never run side by side.
 proc dev {name x args} {
     global row
-    set opt [dict merge {aside left bside right bfar 0 atrail 0 A - B - G -} $args]
+    set opt [dict merge {aside left bside right bfar 0 atrail 0 xfar 0 A - B - G -} $args]
     lassign [mosgeom $name] model w l nf wf dx gpc ph
     set s $row(facing)
     set edge $row(edge)
     if {[dict get $opt atrail]} {set edge [expr {$row(rail) + $s*(0.6 + $wf)}]}
     set far [expr {$edge - $s*$wf}]
-    place [devcell $model $w $l $nf [expr {$s > 0}] [expr {$s < 0}]] $x [expr {$edge - $s*$wf/2.0 + $s*[shift $model]}]
+    set metal {}
+    if {[set pct [dict get $opt xfar]]} {
+        set toward [expr {$s > 0 ? "-" : "+"}]
+        set away [expr {$s > 0 ? "+" : "-"}]
+        set metal [list viasrc $away$pct viadrn $toward[expr {95 - $pct}]]
+    }
+    place [devcell $model $w $l $nf [expr {$s > 0}] [expr {$s < 0}] $metal] $x [expr {$edge - $s*$wf/2.0 + $s*[shift $model]}]
 
     # gate bar and via stack
     set yg [expr {$edge + $s*$gpc}]
@@ -251,7 +260,7 @@ proc xstrap {net names px} {
         set y [expr {$row(edge) - $row(facing)*($wf - 0.2)}]
         foreach c [columns $x $nf $dx 1] {via1 $c $y; lappend xs $c}
     }
-    hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.36
+    hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.3
     via2 $px $y
     pin $net $px $y
 }
@@ -299,8 +308,10 @@ proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
     global arr
     lassign [mosgeom $key] model w l nf wf dx gpc ph
     lassign [arraygeom $key [llength $slots] $centre] pitch dw fw x0 x1 gap yr xl xr
-    set unit [devcell $model $w $l $nf 1 1 {viasrc 30}]
-    middlecontacts $unit $model $wf $nf $dx [expr {0.5*$wf}]
+    set reach 0
+    foreach net [dict values $drains] {set reach [expr {max($reach, abs([dict get $tracks $net]))}]}
+    set unit [devcell $model $w $l $nf 1 1 [list viasrc [expr {int(ceil(100*(2*$reach + 0.8)/$wf))}]]]
+    middlecontacts $unit $model $wf $nf $dx [expr {$wf/3.0}]
     set finger [devcell $model $wf $l 1 1 1]
     set dummy [devcell $model [q [expr {$x1 - $x0}]] $l 1 1 1]
     set n [llength $slots]
@@ -370,6 +381,7 @@ proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
     via1 $xr $ysup
     set arr(top) [expr {$yc + $yr}]
     set arr(bottom) [expr {$yc - $yr}]
+    set arr(dummy) [expr {$yc + $yd}]
     set arr(xl) $xl
     set arr(xr) $xr
     foreach net [array names ty] {set arr(y,$net) $ty($net)}
@@ -435,7 +447,7 @@ set arr(pinx,xnr) [expr {$xcr + 0.75}]
 set arr(pinx,pm) $xpm
 unitarray unit_n $nslots $ncentre 0 \
     {mnsk1 kl mnsk2 kl mnsp VSP mnd1 xn mnd2 xn mnref xnr mnfd xnf mnst pm mnd3 xn mnd4 xn mnsk3 kr mnsk4 kr} \
-    {xnf 0.9 xnr 0 pm 0 VSP 0 xn -0.9 kl -0.9 kr -0.9 VSS 3} VSS p VBN
+    {xnf 0.8 xnr 0 pm 0 VSP 0 kl 0 kr 0 xn -0.8 VSS 3} VSS p VBN
 set ntop $arr(top)
 set nbottom $arr(bottom)
 strappin xn 0 $arr(y,xn)
@@ -445,15 +457,15 @@ strappin pm $xpm $arr(y,pm) C1
 set xsp [expr {([lsearch $nslots mnsp] - $ncentre)*$npitch}]
 strappin VSP $xsp $arr(y,VSP) C1
 
-# vcp sinks at both ends, bridged on metal 4 over the supply strap
+# vcp sinks at both ends, bridged on metal 4 over the top dummy, away from xn
 set kl [expr {([lsearch $nslots mnsk1] - $ncentre)*$npitch}]
 set kr [expr {([lsearch $nslots mnsk4] - $ncentre)*$npitch}]
 foreach xk [list $kl $kr] {
     via2 $xk $arr(y,kl)
-    vwire m3 $xk $arr(y,kl) $arr(y,VSS) 0.3
-    via3 $xk $arr(y,VSS)
+    vwire m3 $xk $arr(y,kl) $arr(dummy) 0.3
+    via3 $xk $arr(dummy)
 }
-hwire m4 $kl $kr $arr(y,VSS) 0.6
+hwire m4 $kl $kr $arr(dummy) 0.6
 hwire m2 $kr $trunkx(right,VCP) $arr(y,kr) 0.6
 via2 $trunkx(right,VCP) $arr(y,kr)
 trunkpoint VCP $arr(y,kr)
@@ -461,7 +473,7 @@ trunkpoint VCP $arr(y,kr)
 set ypa [q [expr {$ntop + 2.5 + [lindex [arraygeom unit_p [llength $pslots] $pcentre] 6]}]]
 set arr(pinx,xpd) [expr {$xcd + [lindex [mosgeom mpcd] 3]*[lindex [mosgeom mpcd] 5]/2.0 + 0.75}]
 unitarray unit_p $pslots $pcentre $ypa {mpu1 xp mpu2 xp mpdi xpd mpu3 xp mpu4 xp} \
-    {xp 0.6 xpd -0.6 VDD -4.5} VDD n VBP
+    {xp 1 xpd -1 VDD -4.5} VDD n VBP
 set ptop $arr(top)
 strappin xp 0 $arr(y,xp)
 strappin xpd $arr(pinx,xpd) $arr(y,xpd)
@@ -504,9 +516,9 @@ set dir(C1) -1
 
 # up cascodes in the pmos array's well
 array set row [list facing 1 channel C3 edge $upedge rail $ptop]
-dev mpuo [expr {-$a}] A OUT_INT G guo
-dev mput 0 A TUP aside right G gut
-dev mpud $a A DUMP aside right G gud
+dev mpuo [expr {-$a}] A OUT_INT G guo xfar 15
+dev mput 0 A TUP aside right G gut xfar 15
+dev mpud $a A DUMP aside right G gud xfar 15
 xstrap xp [list mpuo [expr {-$a}] mput 0 mpud $a] 0
 dev mpcd $xcd A vbpd B xpd bfar 1 G VCP
 dev mpyp $xyp A =VDD B ycp G VCP
@@ -555,9 +567,9 @@ foreach s {left right} {via1 $trunkx($s,VDD) $uptoprail; via2 $trunkx($s,VDD) $u
 
 # dn cascodes under the nmos array
 array set row [list facing -1 channel C2 edge $dnedge rail $nbottom]
-dev mndo [expr {-$a}] A OUT_INT G gdo
-dev mndt 0 A TDN aside right G gdt
-dev mndd $a A DUMP aside right G gdd
+dev mndo [expr {-$a}] A OUT_INT G gdo xfar 15
+dev mndt 0 A TDN aside right G gdt xfar 15
+dev mndd $a A DUMP aside right G gdd xfar 15
 xstrap xn [list mndo [expr {-$a}] mndt 0 mndd $a] 0
 dev mncf $xcf A vbpd B xnf bfar 1 G VCN
 dev mncr $xcr A IREF B xnr bfar 1 G VCN
