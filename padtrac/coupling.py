@@ -112,12 +112,27 @@ def figures(pairs):
     return result
 
 
+def neighbours(pairs):
+    """Capacitance of each X node to every other net, in fF, largest first."""
+    result = []
+    for source, (node, *gates) in SOURCES.items():
+        total(pairs, node)
+        split = [(c, next(iter(key - {node}))) for key, c in pairs.items() if node in key]
+        for value, net in sorted(split, key=lambda item: (-item[0], item[1])):
+            result.append((f"{source}_x_by_{net}_ff", value * 1e15))
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help="extracted netlist, capacitance only")
+    parser.add_argument("--split", action="store_true", help="also print each X node's capacitance to every net")
     arguments = parser.parse_args(argv)
     try:
-        rows = figures(read_capacitors(arguments.netlist))
+        pairs = read_capacitors(arguments.netlist)
+        rows = figures(pairs)
+        if arguments.split:
+            rows += neighbours(pairs)
     except CouplingError as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 1

@@ -49,6 +49,37 @@ def test_command_prints_figures():
     assert figures(result.stdout)["coupling_charge_fc"] == pytest.approx(4.4)
 
 
+def test_split_by_neighbour():
+    rows = coupling.neighbours(coupling.read_capacitors(KNOWN))
+    up = [(name, value) for name, value in rows if name.startswith("up_")]
+    assert up[0] == ("up_x_by_VSS_ff", pytest.approx(40))
+    assert dict(up)["up_x_by_xpump_guo_ff"] == pytest.approx(3.5)
+    assert [value for name, value in up] == sorted((value for name, value in up), reverse=True)
+    assert sum(value for name, value in up) == pytest.approx(3.5 + 1.5 + 2 + 0.25 + 40)
+    dn = dict(rows)
+    assert dn["dn_x_by_xpump_gdd_ff"] == pytest.approx(3)
+    assert "dn_x_by_xpump_gdo_ff" in dn and "up_x_by_xpump_gdo_ff" not in dn
+
+
+def test_split_printed_on_request():
+    plain = figures(run(KNOWN).stdout)
+    assert not any("_by_" in name for name in plain)
+    result = run(KNOWN, "--split")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["dn_x_by_VSS_ff"] == pytest.approx(20)
+    assert values["coupling_charge_fc"] == pytest.approx(4.4)
+
+
+def test_split_without_x_node_fails(tmp_path):
+    text = KNOWN.read_text().replace("xpump_xn ", "xpump_xq ")
+    path = tmp_path / "core.spice"
+    path.write_text(text)
+    with pytest.raises(CouplingError, match="xpump_xn"):
+        coupling.neighbours(coupling.read_capacitors(path))
+    assert run(path, "--split").returncode != 0
+
+
 def test_other_subcircuit_ignored():
     pairs = coupling.read_capacitors(KNOWN)
     assert coupling.between(pairs, "xpump_xp", "xpump_guo") == pytest.approx(3.5e-15)
