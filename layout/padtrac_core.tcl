@@ -141,9 +141,9 @@ proc place {cell x y {turn 0}} {
     getcell $cell $turn child 0 0
 }
 
-# A unit's drain columns keep their contacts over the middle only. Each
-# contact column is coupled to the gates on both sides along its length,
-# and the drain current is small enough for the uncontacted ends.
+# Contacts on a unit's drain columns are kept over the middle only. A contact
+# column couples to the gates beside it along its whole length, while the few
+# uA of a finger drop less than 3 mV in the uncontacted diffusion.
 proc middlecontacts {cell model wf nf dx keep} {
     set diff [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
     load $cell
@@ -301,9 +301,10 @@ proc arraygeom {key count centre} {
 
 # One row of identical units, a dummy finger at each end, one wide dummy
 # above and below, drawn turned so that its width runs along the row, and one
-# guard ring. The units' drain contacts and metal 1 stay in the middle of the
-# fingers, where each drain net has its own metal 2 track; the supply is
-# strapped on the even columns. Track offsets are in um from the row centre.
+# guard ring. The units' drain contacts keep the middle third of each finger
+# and their metal 1 only reaches the drain tracks there, one metal 2 track for
+# each drain net. The supply is strapped on the full-length source metal.
+# Track offsets are in um from the row centre.
 proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
     global arr
     lassign [mosgeom $key] model w l nf wf dx gpc ph
@@ -311,7 +312,7 @@ proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
     set reach 0
     foreach net [dict values $drains] {set reach [expr {max($reach, abs([dict get $tracks $net]))}]}
     set unit [devcell $model $w $l $nf 1 1 [list viasrc [expr {int(ceil(100*(2*$reach + 0.8)/$wf))}]]]
-    middlecontacts $unit $model $wf $nf $dx [expr {$wf/3.0}]
+    middlecontacts $unit $model $wf $nf $dx [expr {max($wf/3.0, 2*$reach + 1.4)}]
     set finger [devcell $model $wf $l 1 1 1]
     set dummy [devcell $model [q [expr {$x1 - $x0}]] $l 1 1 1]
     set n [llength $slots]
