@@ -169,3 +169,99 @@ from it. The short devices of those rows now stand on their tap rail, and each
 tall driver has a tap column beside it, tied to the row's tap through local
 interconnect (under the VCP rail of the UP turn-on row, which has no contact to
 metal there). DRC is clean in both decks since.
+
+Drawn core: extracted core simulated four times slower
+-------------------------------------------------------
+
+Magic extracts one device per finger, and the first cut drew its dummies as
+whole units at the row ends and a row of narrow fingers above and below every
+unit. Of the 597 devices of the extracted core, 340 were dummy fingers, and one
+charge bench run (``signoff sim``, ss_hot, output at 1.15 V) took 239 s of CPU
+on the extracted core against 54 s on the schematic.
+
+Each array now has one dummy finger at each row end, of the unit's finger width
+and length and at the units' spacing, and one dummy above and below, drawn
+turned so that its width runs the length of the row. All four are tied to the
+supply and the ring. The extracted core holds 265 devices, 231 of them MOSFETs
+against 73 in the schematic, and the same charge run took 118 s against 54 s,
+and 143 s against 74 s when repeated later on a busier host.
+
+The remaining time is device evaluation. A 0.6 us cut of the same charge deck
+with ngspice's ``rusage`` gave the figures below (ss_hot, 1.15 V).
+
+=====================  ==========  =================
+Figure                 Schematic   Extracted layout
+=====================  ==========  =================
+CPU, whole run         14.2 s      27.5 s
+device load            10.0 s      19.4 s
+matrix factor, solve   2.6 s       5.5 s
+equations              1057        1849
+timepoints             7015        6767
+=====================  ==========  =================
+
+The 158 extra MOSFETs are fingers of devices that the schematic gives as one
+instance with ``nf``: 105 from the 17 units, 30 from the six switched
+cascodes, 15 from the bias devices mpcp, mpm2, mncn, mpyp and mpcd, and the 8
+dummies.
+
+Drawn core: X-node wiring capacitance
+-------------------------------------
+
+Every fF on X adds to the net charge at zero phase error, and the first cut
+gave xp 137 fF and xn 60 fF of wiring capacitance
+(``python3 -m padtrac.coupling --split`` on the extraction). Most of it sat in
+the units. A drain contact column couples to the gate poly beside it along the
+whole finger, and its full-length metal 1 ran beside the source metal and
+under the drain strap. In the switched cascodes the X columns and the drain
+columns ran side by side on metal 1 for the whole finger.
+
+The fixes, each measured on the extraction:
+
+==================================================================  =======  =======
+Change                                                              xp, fF   xn, fF
+==================================================================  =======  =======
+first cut                                                           137      60
+unit drain contacts on the middle half, drain metal 1 on the        89       44
+middle 30 %, straps 0.3 um wide
+cascode X metal 1 on the last 15 % at the X strap, drain metal 1    70       36
+on the rest, from the channel end
+unit drain contacts on the middle third, tracks 1 um (PMOS) and     61       34
+0.8 um (NMOS) from the row centre, VCP sinks on their own track
+VCP sink bridge on metal 4 moved from over the units to over the    61       34
+top dummy (xn to VCP from 0.25 fF to 0.03 fF)
+==================================================================  =======  =======
+
+The split by neighbour net before and after:
+
+==============================  ===========  ==========
+Neighbour                       First cut    Now
+==============================  ===========  ==========
+xp to VBP, VDD                  50.3, 44.3   20.0, 17.2
+xp to TUP, DUMP, OUT_INT        9.8 each     4.4 each
+xp to guo, gud, gut             3.8 each     2.8 each
+xp to xpd and others            1.1          2.3
+xn to VBN, VSS                  25.5, 15.8   12.4, 9.2
+xn to TDN, DUMP, OUT_INT        4.0 each     1.8 each
+xn to gdo, gdd, gdt             1.6 each     1.1 each
+xn to pm, xnr, xnf and others   2.5          3.0
+==============================  ===========  ==========
+
+The coupling of X to its output and dump gate wires stays balanced on both
+sources (imbalance 0 fF). The uncontacted ends of a unit drain drop less than
+3 mV (197 ohm/sq P+ diffusion, 0.29 um wide between the gates, 5 um from the
+contacts, 2.5 uA a finger), and the sources keep full contacts and metal. On
+the charge bench at ss_hot with the output at 1.15 V the net charge at zero
+phase error of the extracted core moved from -5.63 fC to -5.09 fC. The row
+stays missed, and the remaining capacitance is the unit contacts next to the
+gates and the cascodes' own columns.
+
+Drawn core: cut drain contacts broke the contact enclosure
+----------------------------------------------------------
+
+The first drawing with shortened drain contacts failed DRC with 72 li.5 errors
+in the KLayout deck, and with 288 li.5 and 244 poly.4 errors in Magic's. The
+local interconnect ended flush with the last contact of each kept stretch, and
+the diffusion that replaced the erased contacts was painted 0.1 um beyond the
+end of the finger, next to the end of the gate poly. The local interconnect now
+runs 0.1 um past the kept contacts and the diffusion is painted within the
+finger only, and DRC is clean in both decks.
