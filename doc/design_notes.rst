@@ -183,11 +183,14 @@ Each array now has one dummy finger at each row end, of the unit's finger width
 and length and at the units' spacing, and one dummy above and below, drawn
 turned so that its width runs the length of the row. All four are tied to the
 supply and the ring. The extracted core holds 265 devices, 231 of them MOSFETs
-against 73 in the schematic, and the same charge run took 118 s against 54 s,
-and 143 s against 74 s when repeated later on a busier host.
+against 73 in the schematic. On the final drawing the same charge run took
+143 s against 74 s for the schematic, the two run one after the other on a
+busier host. An earlier drawing with the same devices took 118 s against the
+54 s above.
 
 The remaining time is device evaluation. A 0.6 us cut of the same charge deck
-with ngspice's ``rusage`` gave the figures below (ss_hot, 1.15 V).
+with ngspice's ``rusage``, on that earlier drawing, gave the figures below
+(ss_hot, 1.15 V).
 
 =====================  ==========  =================
 Figure                 Schematic   Extracted layout
