@@ -1,9 +1,24 @@
 padtrac bias: branch currents against their design values
-.include circuits/padtrac.spice
 .include benches/pad_load.inc
 .csparam vdd_level = {vdd}
 
-xdut ref div iref test_up test_dn out test vdd 0 padtrac
+* the top level's blocks and wire loads, one level down
+* Inner nets of the drawn core are probed through its instance in the deck, where
+* their flat extracted names are found, and not through a schematic parent.
+xpfd ref div up dn vsp_rail vsn_rail vdd 0 padtrac_pfd
+xmux test_up test_dn tup tdn test run rd_up rd_dn vdd 0 padtrac_testmux
+xcore up dn run rd_up rd_dn iref out_int tup tdn vsp_rail vsn_rail vdd 0 padtrac_core
+xres out_int out 0 padtrac_padres
+cwup up 0 10f
+cwdn dn 0 10f
+cwrun run 0 15f
+cwrdu rd_up 0 15f
+cwrdd rd_dn 0 15f
+cwvsp vsp_rail 0 10f
+cwvsn vsn_rail 0 10f
+cwtup tup 0 20f
+cwtdn tdn 0 20f
+cwout out_int 0 30f
 xload pad vdd 0 padtrac_pad_load
 
 * clearing, then clocks idle in normal mode
@@ -60,10 +75,10 @@ vrep_dump rep_dump 0 0
 
 .control
 set num_threads=1
-save v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.xbias.pm) v(xdut.vsp) v(xdut.vsn)
-+ v(xdut.xcore.vcp) v(xdut.xcore.vcn) v(xdut.xcore.xbias.xnr) v(xdut.xcore.xbias.xnf)
-+ v(xdut.xcore.xpump.xp) v(xdut.xcore.xpump.xn) v(xdut.xpfd.steer) v(xdut.up) v(xdut.dn)
-+ v(xdut.xcore.dump) i(vdd) i(vrep_dump)
+save v(xcore.vbn) v(xcore.vbp) v(xcore.xbias.pm) v(vsp_rail) v(vsn_rail)
++ v(xcore.vcp) v(xcore.vcn) v(xcore.xbias.xnr) v(xcore.xbias.xnf)
++ v(xcore.xpump.xp) v(xcore.xpump.xn) v(xpfd.steer) v(up) v(dn)
++ v(xcore.dump) i(vdd) i(vrep_dump)
 + i(vrep_reference) i(vrep_start) i(vrep_feed) i(vrep_vsp_drain) i(vrep_vcp) i(vrep_dn)
 + i(vrep_up) i(vrep_vsn_drain) i(vrep_vcn) i(vrep_steer) i(vrep_pullup)
 tran 1n 500n 0 5n
@@ -86,22 +101,22 @@ let dn_level = -1
 let vbn_drift = -1
 let dump = -1
 let idle_supply = 1
-meas tran vbn avg v(xdut.xcore.vbn) from=400n to=500n
-meas tran vbp avg v(xdut.xcore.vbp) from=400n to=500n
-meas tran pm avg v(xdut.xcore.xbias.pm) from=400n to=500n
-meas tran vsp avg v(xdut.vsp) from=400n to=500n
-meas tran vsn avg v(xdut.vsn) from=400n to=500n
-meas tran vcp avg v(xdut.xcore.vcp) from=400n to=500n
-meas tran vcn avg v(xdut.xcore.vcn) from=400n to=500n
-meas tran xnr avg v(xdut.xcore.xbias.xnr) from=400n to=500n
-meas tran xnf avg v(xdut.xcore.xbias.xnf) from=400n to=500n
-meas tran xp avg v(xdut.xcore.xpump.xp) from=400n to=500n
-meas tran xn avg v(xdut.xcore.xpump.xn) from=400n to=500n
-meas tran steer avg v(xdut.xpfd.steer) from=400n to=500n
-meas tran up_level max v(xdut.up) from=400n to=500n
-meas tran dn_level max v(xdut.dn) from=400n to=500n
-meas tran vbn_drift pp v(xdut.xcore.vbn) from=400n to=500n
-meas tran dump avg v(xdut.xcore.dump) from=400n to=500n
+meas tran vbn avg v(xcore.vbn) from=400n to=500n
+meas tran vbp avg v(xcore.vbp) from=400n to=500n
+meas tran pm avg v(xcore.xbias.pm) from=400n to=500n
+meas tran vsp avg v(vsp_rail) from=400n to=500n
+meas tran vsn avg v(vsn_rail) from=400n to=500n
+meas tran vcp avg v(xcore.vcp) from=400n to=500n
+meas tran vcn avg v(xcore.vcn) from=400n to=500n
+meas tran xnr avg v(xcore.xbias.xnr) from=400n to=500n
+meas tran xnf avg v(xcore.xbias.xnf) from=400n to=500n
+meas tran xp avg v(xcore.xpump.xp) from=400n to=500n
+meas tran xn avg v(xcore.xpump.xn) from=400n to=500n
+meas tran steer avg v(xpfd.steer) from=400n to=500n
+meas tran up_level max v(up) from=400n to=500n
+meas tran dn_level max v(dn) from=400n to=500n
+meas tran vbn_drift pp v(xcore.vbn) from=400n to=500n
+meas tran dump avg v(xcore.dump) from=400n to=500n
 meas tran idle_supply avg i(vdd) from=400n to=500n
 
 let failed = 0
