@@ -2,13 +2,13 @@
 
 * reference diode, cascoded to the pump's dn drain voltage
 xmnref xnr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ one dn unit
-xmncr IREF VCN xnr VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of a dn cascode
+xmncr IREF VCN xnr VSS sky130_fd_pr__nfet_01v8 w=15 l=0.75 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ quarter of a dn cascode
 xrvbn IREF VBN VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ filter, no dc current
 xcvbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 $ 3.3 pF
 
 * feed to the pmos diode, cascoded like the reference
 xmnfd xnf VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ one dn unit
-xmncf vbpd VCN xnf VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of a dn cascode
+xmncf vbpd VCN xnf VSS sky130_fd_pr__nfet_01v8 w=15 l=0.75 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ quarter of a dn cascode
 xmpdi xpd VBP VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=2 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ one up unit
 xmpcd vbpd VCP xpd VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 $ quarter of an up cascode
 xrvbp vbpd VBP VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ filter, no dc current
@@ -19,16 +19,16 @@ xmnst pm VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=6
 xmpm1 pm pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode of the start mirror
 xmpm2 VCN pm VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 100 uA, to take the cascode gate charge
 xmpm3 VSN pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA to the VSN diode
-xmncn VCN VCN ycn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ a dn cascode at its current
+xmncn VCN VCN ycn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ a dn cascode at its current
 xrcn ycn VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3.2 $ sets the dn unit drain near 0.2 V, flat over temperature where a triode device doubles
-xcvcn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 $ 10 pF for the cascode gate charge
+xcvcn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=24 $ 30 pF, holds the dn kick that lifts the net charge to about 13 mV
 
 * vcp branch
 xmnsk1 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ four dn units, 100 uA for the cascode gate charge
 xmnsk2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xmnsk3 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xmnsk4 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xrcp VDD ycp VSS sky130_fd_pr__res_high_po w=0.69 l=3.2 $ sets the up unit drain near 0.2 V below VDD, as for the dn side
+xrcp VDD ycp VSS sky130_fd_pr__res_high_po w=0.69 l=2.7 $ sets the up unit drain near 0.17 V below VDD, which leaves the output cascode more of the window edge
 xmpcp VCP VCP ycp VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=8 ad=14.5 as=18.12 pd=102.3 ps=127.9 $ an up cascode at its current
 xcvcp VCP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 $ 10 pF for the cascode gate charge
 

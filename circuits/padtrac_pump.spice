@@ -18,9 +18,9 @@ xmnd3 xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=6
 xmnd4 xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ unit 4, own draw
 
 * dn switched cascodes
-xmndo OUT_INT gdo xn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 0.13 V saturation at 100 uA
-xmndd DUMP gdd xn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ dump cascode, same as the output one
-xmndt TDN gdt xn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ test cascode, same as the output one
+xmndo OUT_INT gdo xn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 0.13 V saturation at 100 uA
+xmndd DUMP gdd xn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ dump cascode, same as the output one
+xmndt TDN gdt xn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ test cascode, same as the output one
 
 * up steering logic
 xmpuaa nup UP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gates, minimum length
@@ -47,25 +47,25 @@ xmpdaa ndn DN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xmpdab ndn RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand, as on the up side
 xmndaa ndn DN das VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand, as on the up side
 xmndab das RUN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand, as on the up side
-xmpdb adn ndn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
-xmndb adn ndn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
-xmpdc bdn adn VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pre-driver, three times minimum
-xmndc bdn adn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pre-driver, three times minimum
-xmpdda dds adn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor for the dump gate
-xmpddb ddn RD_DN dds VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor for the dump gate
-xmndda ddn adn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor for the dump gate
-xmnddb ddn RD_DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor for the dump gate
-xmpde edn ddn VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pre-driver, three times minimum
-xmnde edn ddn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pre-driver, three times minimum
+xmpdb adn ndn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverter
+xmndb adn ndn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
+xmpdc bdn adn VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pre-driver, three times minimum
+xmndc bdn adn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pre-driver, three times minimum
+xmpdda dds adn VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nor for the dump gate
+xmpddb ddn RD_DN dds VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nor for the dump gate
+xmndda ddn adn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor for the dump gate
+xmnddb ddn RD_DN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor for the dump gate
+xmpde edn ddn VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pre-driver, three times minimum
+xmnde edn ddn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pre-driver, three times minimum
 xmpdf frd RD_DN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ test select inverter, static
 xmndf frd RD_DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ test select inverter, static
 
 * dn cascode drivers, VSS off, VCN on
-xmpgdo gdo bdn VCN VCN sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ turn-on from VCN near 1 V, low threshold so it conducts at ss_cold
+xmpgdo gdo bdn VCN VCN sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=2 ad=7.54 as=15.08 pd=52.58 ps=105.16 $ turn-on from VCN near 1 V, low threshold so it conducts at ss_cold
 xmngdo gdo bdn VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ turn-off, weaker so that the pair makes before it breaks
-xmpgdd gdd edn VCN VCN sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ turn-on from VCN near 1 V, low threshold so it conducts at ss_cold
+xmpgdd gdd edn VCN VCN sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=2 ad=7.54 as=15.08 pd=52.58 ps=105.16 $ turn-on from VCN near 1 V, low threshold so it conducts at ss_cold
 xmngdd gdd edn VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ turn-off, weaker so that the pair makes before it breaks
-xmpgdt gdt frd VCN VCN sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ turn-on from VCN near 1 V, low threshold so it conducts at ss_cold
+xmpgdt gdt frd VCN VCN sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=2 ad=7.54 as=15.08 pd=52.58 ps=105.16 $ turn-on from VCN near 1 V, low threshold so it conducts at ss_cold
 xmngdt gdt frd VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ turn-off, weaker so that the pair makes before it breaks
 
 .ends padtrac_pump
