@@ -12,9 +12,9 @@ array set size {
     mpuo {pfet_01v8 100 0.5 8}
     mput {pfet_01v8 100 0.5 8}
     mpud {pfet_01v8 100 0.5 8}
-    mndo {nfet_01v8 40 0.5 4}
-    mndt {nfet_01v8 40 0.5 4}
-    mndd {nfet_01v8 40 0.5 4}
+    mndo {nfet_01v8 60 0.75 6}
+    mndt {nfet_01v8 60 0.75 6}
+    mndd {nfet_01v8 60 0.75 6}
     mpuaa {pfet_01v8 2 0.15 1}
     mpuab {pfet_01v8 2 0.15 1}
     mnuaa {nfet_01v8 2 0.15 1}
@@ -35,41 +35,39 @@ array set size {
     mpdab {pfet_01v8 2 0.15 1}
     mndaa {nfet_01v8 2 0.15 1}
     mndab {nfet_01v8 2 0.15 1}
-    mpdb {pfet_01v8 2 0.15 1}
-    mndb {nfet_01v8 1 0.15 1}
-    mpdc {pfet_01v8 6 0.15 1}
-    mndc {nfet_01v8 3 0.15 1}
-    mpdda {pfet_01v8 4 0.15 1}
-    mpddb {pfet_01v8 4 0.15 1}
-    mndda {nfet_01v8 1 0.15 1}
-    mnddb {nfet_01v8 1 0.15 1}
-    mpde {pfet_01v8 6 0.15 1}
-    mnde {nfet_01v8 3 0.15 1}
+    mpdb {pfet_01v8 4 0.15 1}
+    mndb {nfet_01v8 2 0.15 1}
+    mpdc {pfet_01v8 12 0.15 1}
+    mndc {nfet_01v8 6 0.15 1}
+    mpdda {pfet_01v8 8 0.15 1}
+    mpddb {pfet_01v8 8 0.15 1}
+    mndda {nfet_01v8 2 0.15 1}
+    mnddb {nfet_01v8 2 0.15 1}
+    mpde {pfet_01v8 12 0.15 1}
+    mnde {nfet_01v8 6 0.15 1}
     mpdf {pfet_01v8 2 0.15 1}
     mndf {nfet_01v8 1 0.15 1}
-    mpgdo {pfet_01v8_lvt 26 0.35 1}
+    mpgdo {pfet_01v8_lvt 52 0.35 2}
     mngdo {nfet_01v8 12 0.15 1}
-    mpgdd {pfet_01v8_lvt 26 0.35 1}
+    mpgdd {pfet_01v8_lvt 52 0.35 2}
     mngdd {nfet_01v8 12 0.15 1}
-    mpgdt {pfet_01v8_lvt 26 0.35 1}
+    mpgdt {pfet_01v8_lvt 52 0.35 2}
     mngdt {nfet_01v8 12 0.15 1}
-    mncr {nfet_01v8 10 0.5 1}
-    mncf {nfet_01v8 10 0.5 1}
+    mncr {nfet_01v8 15 0.75 2}
+    mncf {nfet_01v8 15 0.75 2}
     mpcd {pfet_01v8 25 0.5 2}
     mpm1 {pfet_01v8 8 1 1}
     mpm2 {pfet_01v8 32 1 4}
     mpm3 {pfet_01v8 8 1 1}
-    mncn {nfet_01v8 40 0.5 4}
-    mnyn {nfet_01v8 4 1 1}
-    mpyp {pfet_01v8 16 1 2}
+    mncn {nfet_01v8 60 0.75 6}
     mpcp {pfet_01v8 100 0.5 8}
-    mpsp {pfet_01v8 8 1 1}
+    mpsp {pfet_01v8 8 1 2}
     mnsn {nfet_01v8 4 1 1}
 }
 
 # res_high_po of 0.69 um: length; cap_mim_m3_1: side and count
-array set resistor {rvbn 40 rvbp 40 rdt 48 rdb 37.5}
-array set capacitor {cvbn {20 4} cvbp {20 4} cvcn {25 8} cvcp {25 8} cdmp {25 4}}
+array set resistor {rcp 2.7 rcn 3.2 rvbn 40 rvbp 40 rdt 48 rdb 37.5}
+array set capacitor {cvbn {20 4} cvbp {20 4} cvcn {25 24} cvcp {25 8} cdmp {25 4}}
 
 # drawing helpers, in um on the 5 nm grid
 proc q {v} {expr {round($v*200)/200.0}}
@@ -174,6 +172,12 @@ proc mosgeom {key} {
     return [list $model $w $l $nf $wf $dx $gpc $ph]
 }
 
+# distance from a row device's centre to its side pins
+proc pinoffset {key} {
+    lassign [mosgeom $key] model w l nf wf dx
+    expr {$nf == 1 ? 0.75 : $nf*$dx/2.0 + 0.75}
+}
+
 # The generator centres a cell on its diffusion and both gate contact rows;
 # with one row only, the diffusion sits this far from the cell origin.
 proc shift {model} {
@@ -241,9 +245,9 @@ proc dev {name x args} {
         }
         foreach c $cols {via1 $c $y}
         if {[dict get $opt [string tolower $t]side] eq "left"} {
-            set px [expr {$nf == 1 ? $x - 0.75 : $x - $nf*$dx/2.0 - 0.75}]
+            set px [expr {$x - [pinoffset $name]}]
         } else {
-            set px [expr {$nf == 1 ? $x + 0.75 : $x + $nf*$dx/2.0 + 0.75}]
+            set px [expr {$x + [pinoffset $name]}]
         }
         hwire m2 [expr {min($px, [lindex $cols 0])}] [expr {max($px, [lindex $cols end])}] $y 0.36
         via2 $px $y
@@ -301,9 +305,9 @@ proc arraygeom {key count centre} {
 
 # One row of identical units, a dummy finger at each end, one wide dummy
 # above and below, drawn turned so that its width runs along the row, and one
-# guard ring. The units' drain contacts keep the middle third of each finger
-# and their metal 1 only reaches the drain tracks there, one metal 2 track for
-# each drain net. The supply is strapped on the full-length source metal.
+# guard ring. The units' drain contacts and metal 1 keep only the middle of
+# each finger, 0.7 um beyond the drain tracks, one metal 2 track for each
+# drain net. The supply is strapped on the full-length source metal.
 # Track offsets are in um from the row centre.
 proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
     global arr
@@ -312,7 +316,7 @@ proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
     set reach 0
     foreach net [dict values $drains] {set reach [expr {max($reach, abs([dict get $tracks $net]))}]}
     set unit [devcell $model $w $l $nf 1 1 [list viasrc [expr {int(ceil(100*(2*$reach + 0.8)/$wf))}]]]
-    middlecontacts $unit $model $wf $nf $dx [expr {max($wf/3.0, 2*$reach + 1.4)}]
+    middlecontacts $unit $model $wf $nf $dx [expr {2*$reach + 1.4}]
     set finger [devcell $model $wf $l 1 1 1]
     set dummy [devcell $model [q [expr {$x1 - $x0}]] $l 1 1 1]
     set n [llength $slots]
@@ -395,17 +399,18 @@ proc unitarray {key slots centre yc drains tracks supply tapkind gatenet} {
 # the reference diode cancels from it. So in each one-row array the diode
 # sits at the centroid of the four up units and the feed at the centroid of
 # the four dn units, which cancels a linear gradient in both directions. The
-# reference and the start copy flank the feed, the VSP copy and the four VCP
-# sinks fill the ends.
+# dn units stand next to the feed, so that the xn strap spans them alone, and
+# the reference, the start copy, the VSP copy and the four VCP sinks fill the
+# ends.
 set pslots {mpu1 mpu2 mpdi mpu3 mpu4}
-set nslots {mnsk1 mnsk2 mnsp mnd1 mnd2 mnref mnfd mnst mnd3 mnd4 mnsk3 mnsk4}
+set nslots {mnsk1 mnsk2 mnsp mnref mnd1 mnd2 mnfd mnd3 mnd4 mnst mnsk3 mnsk4}
 set pcentre [lsearch $pslots mpdi]
 set ncentre [lsearch $nslots mnfd]
 lassign [arraygeom unit_n [llength $nslots] $ncentre] npitch - - - - - - nleft nright
 
 # trunks beside the nmos array
 set x [expr {$nright + 3.5}]
-foreach {net width} {VBN 0.6 VBP 0.6 IREF 0.6 vbpd 0.6 DUMP 0.6 VCN 0.6 VCP 0.6 VDD 2 VSS 2} {
+foreach {net width} {VBN 0.6 VBP 0.6 IREF 0.6 vbpd 0.6 ycp 0.6 ycn 0.6 DUMP 0.6 VCN 0.6 VCP 0.6 VDD 2 VSS 2} {
     set x [expr {$x + $width/2.0}]
     set trunkx(right,$net) $x
     set arr(right,$net) $x
@@ -423,7 +428,7 @@ foreach {net width} {RUN 0.6 OUT_INT 0.6 VDD 2 VSS 2} {
 }
 set leftedge $x
 foreach net {RUN OUT_INT} {set side($net) left}
-foreach net {VBN VBP IREF vbpd DUMP VCN VCP} {set side($net) right}
+foreach net {VBN VBP IREF vbpd ycp ycn DUMP VCN VCP} {set side($net) right}
 
 # cascode pitch, shared by both sources so that their drivers mirror
 lassign [mosgeom mpuo] - - - pnf - pdx
@@ -431,24 +436,22 @@ lassign [mosgeom mndo] - - - nnf - ndx
 set a [q [expr {2*max($pnf*$pdx/2.0, $nnf*$ndx/2.0) + 1.5 + 1.2}]]
 
 # device x positions on the bias side of the cascodes
-set xcf [expr {-$a - $nnf*$ndx/2.0 - 2.2}]
-set xcr [expr {$xcf - 3.0}]
-set xpm [expr {$a + $nnf*$ndx/2.0 + 0.75 + 1.2}]
-set xcn [expr {$xpm + 1.2 + $nnf*$ndx/2.0 + 0.75}]
-set xyn [expr {$xcn + $nnf*$ndx/2.0 + 0.75 + 1.75}]
-set xcd [expr {$a + $pnf*$pdx/2.0 + 0.75 + 2.6}]
-set xyp [expr {$xcd + 4.0}]
-set xcp [expr {$xyp + 7.0}]
+set xcf [expr {-$a - [pinoffset mndo] - 0.7 - [pinoffset mncf]}]
+set xcr [expr {$xcf - 2*[pinoffset mncr] - 1.0}]
+set xpm [expr {$a + [pinoffset mndo] + 1.2}]
+set xcn [expr {$xpm + 1.2 + [pinoffset mncn]}]
+set xcd [expr {$a + [pinoffset mpuo] + 2.6}]
+set xcp [expr {$xcd + [pinoffset mpcd] + 1.5 + [pinoffset mpcp]}]
 
 # ---------------------------------------------------------------------------
 # arrays
 
-set arr(pinx,xnf) [expr {$xcf + 0.75}]
-set arr(pinx,xnr) [expr {$xcr + 0.75}]
+set arr(pinx,xnf) [expr {$xcf + [pinoffset mncf]}]
+set arr(pinx,xnr) [expr {$xcr + [pinoffset mncr]}]
 set arr(pinx,pm) $xpm
 unitarray unit_n $nslots $ncentre 0 \
     {mnsk1 kl mnsk2 kl mnsp VSP mnd1 xn mnd2 xn mnref xnr mnfd xnf mnst pm mnd3 xn mnd4 xn mnsk3 kr mnsk4 kr} \
-    {xnf 0.8 xnr 0 pm 0 VSP 0 kl 0 kr 0 xn -0.8 VSS 3} VSS p VBN
+    {xnf 0.6 xnr 0.6 pm 0.6 VSP 0 kl 0 kr 0 xn -0.6 VSS 3} VSS p VBN
 set ntop $arr(top)
 set nbottom $arr(bottom)
 strappin xn 0 $arr(y,xn)
@@ -472,9 +475,9 @@ via2 $trunkx(right,VCP) $arr(y,kr)
 trunkpoint VCP $arr(y,kr)
 
 set ypa [q [expr {$ntop + 2.5 + [lindex [arraygeom unit_p [llength $pslots] $pcentre] 6]}]]
-set arr(pinx,xpd) [expr {$xcd + [lindex [mosgeom mpcd] 3]*[lindex [mosgeom mpcd] 5]/2.0 + 0.75}]
+set arr(pinx,xpd) [expr {$xcd + [pinoffset mpcd]}]
 unitarray unit_p $pslots $pcentre $ypa {mpu1 xp mpu2 xp mpdi xpd mpu3 xp mpu4 xp} \
-    {xp 1 xpd -1 VDD -4.5} VDD n VBP
+    {xp 0.6 xpd -0.6 VDD -4.5} VDD n VBP
 set ptop $arr(top)
 strappin xp 0 $arr(y,xp)
 strappin xpd $arr(pinx,xpd) $arr(y,xpd)
@@ -522,7 +525,6 @@ dev mput 0 A TUP aside right G gut xfar 15
 dev mpud $a A DUMP aside right G gud xfar 15
 xstrap xp [list mpuo [expr {-$a}] mput 0 mpud $a] 0
 dev mpcd $xcd A vbpd B xpd bfar 1 G VCP
-dev mpyp $xyp A =VDD B ycp G VCP
 dev mpcp $xcp A VCP B ycp G VCP
 rect nwell [expr {$arr(xl) - 0.5}] $ptop [expr {$xcp + 5}] [expr {$upedge + 1.0}]
 
@@ -575,18 +577,18 @@ xstrap xn [list mndo [expr {-$a}] mndt 0 mndd $a] 0
 dev mncf $xcf A vbpd B xnf bfar 1 G VCN
 dev mncr $xcr A IREF B xnr bfar 1 G VCN
 dev mncn $xcn A VCN B ycn G VCN
-dev mnyn $xyn A ycn B =VSS G VCN
 
 # dn turn-on drivers from VCN in their own well, the dn logic's pmos and the start mirror
 array set row [list facing -1 channel C1 edge $dnedge2 rail $dnrail]
-dev mpgdo [expr {-$d}] A gdo B =VCN G bdn
-dev mpgdt 0.75 A gdt B =VCN G frd
-dev mpgdd $d A =VCN B gdd G edn
+set e [pinoffset mpgdo]
+dev mpgdo [expr {-$a - $e}] A =VCN B gdo G bdn
+dev mpgdt [expr {-$e}] A =VCN B gdt G frd
+dev mpgdd [expr {$a + $e}] A =VCN B gdd bside left G edn
 dev mpdc [expr {$lx + 2}] A bdn B =VDD G adn atrail 1
 dev mpdb [expr {$lx - 2}] A adn B =VDD G ndn atrail 1
 dev mpdab [expr {$lx - 6}] A ndn B =VDD G RUN atrail 1
 dev mpdaa [expr {$lx - 10}] A ndn B =VDD G DN atrail 1
-dev mpsp [expr {$lx - 18}] A VSP B =VDD G VSP atrail 1
+dev mpsp [expr {$lx - 18}] A =VDD B VSP G VSP atrail 1
 dev mpdda [expr {$rx - 2}] A =VDD B dds G adn atrail 1
 dev mpddb [expr {$rx + 2}] A ddn B dds G RD_DN atrail 1
 dev mpde [expr {$rx + 6}] A edn B =VDD G ddn atrail 1
@@ -600,11 +602,11 @@ set vr0 [expr {$rx - 3.5}]
 set vr1 [expr {$rx + 30}]
 rail VDD $trunkx(left,VDD) $vl1 $dnrail
 tapline n $vl0 $vl1 $dnrail
-rail VCN [expr {-$a + 0.5}] [expr {$a - 0.5}] $dnrail n
-foreach x [list [expr {-$d + 1.05}] 1.8 [expr {$d - 1.05}]] {tapstrip n $x $dnrail $dnedge2}
+rail VCN [expr {-$a - $e - 1.8}] [expr {$a + $e + 1.8}] $dnrail n
+foreach x [list [expr {-$a - 2*$e}] [expr {-2*$e}] [expr {$a + 2*$e}]] {tapstrip n $x $dnrail $dnedge2}
 rail VDD $vr0 $vr1 $dnrail n
 rect nwell [expr {$vl0 - 0.5}] [expr {$dnrail + 0.6}] [expr {$vl1 + 0.5}] [expr {$dnedge2 - 0.3}]
-rect nwell [expr {-$a}] [expr {$dnrail + 0.6}] $a [expr {$dnedge2 - 0.3}]
+rect nwell [expr {-$a - 2*$e - 0.8}] [expr {$dnrail + 0.6}] [expr {$a + 2*$e + 0.8}] [expr {$dnedge2 - 0.3}]
 rect nwell [expr {$vr0 - 0.5}] [expr {$dnrail + 0.6}] [expr {$vr1 + 0.5}] [expr {$dnedge2 - 0.3}]
 via1 $trunkx(left,VDD) $dnrail
 via2 $trunkx(left,VDD) $dnrail
@@ -641,14 +643,14 @@ trunkpoint VSS $dnbotrail
 # ---------------------------------------------------------------------------
 # resistor block below the feed side: one row, a dummy at each end, bodies on VSS
 
-set rnames {dummy rvbn rvbp rdt rdb dummy}
-set rends {rvbn {IREF VBN} rvbp {vbpd VBP} rdt {VDD DUMP} rdb {DUMP VSS}}
+set rnames {dummy rcp rcn rvbn rvbp rdt rdb dummy}
+set rends {rcp {ycp VDD} rcn {ycn VSS} rvbn {IREF VBN} rvbp {vbpd VBP} rdt {VDD DUMP} rdb {DUMP VSS}}
 set rpitch 1.17
 set rx0 [expr {$rx + 44}]
 set lmax 0
 foreach name [array names resistor] {set lmax [expr {max($lmax, $resistor($name))}]}
 set stub [expr {$chan(C2) - ($near - 1)*$trackpitch - 1.0}]
-set ringtop [expr {$stub - 4*$trackpitch}]
+set ringtop [expr {$stub - [dict size $rends]*$trackpitch}]
 set yb [expr {$ringtop - $lmax - 2.645}]
 set k 0
 foreach name $rnames {
@@ -698,8 +700,8 @@ via2 $trunkx(right,VSS) $ym
 trunkpoint VSS $ym
 
 # ---------------------------------------------------------------------------
-# mim banks beside the trunks, four units a bank; top plates joined above on
-# metal 4, bottom plates below, both run to the trunks
+# mim banks beside the trunks, up to eight units a row; top plates joined
+# above on metal 4, bottom plates below, both run to the trunks
 
 proc capbank {c n xc yc top bottom} {
     global trunkx
@@ -731,11 +733,14 @@ proc capbank {c n xc yc top bottom} {
 }
 set xbank [expr {$rightedge + 3.0}]
 set y $uptoprail
-foreach {name top bottom} {cvcp VCP VDD cvcp VCP VDD cvbp VBP VDD cvbn VBN VSS cdmp DUMP VSS cvcn VCN VSS cvcn VCN VSS} {
+foreach {name top bottom} {cvcp VCP VDD cvbp VBP VDD cvbn VBN VSS cdmp DUMP VSS cvcn VCN VSS} {
     lassign $capacitor($name) c count
-    set y [expr {$y - $c/2.0 - 1.9}]
-    capbank $c 4 [expr {$xbank + 2*($c + 3.06)}] $y $top $bottom
-    set y [expr {$y - $c/2.0 - 1.9}]
+    for {set left $count} {$left > 0} {incr left -8} {
+        set n [expr {min($left, 8)}]
+        set y [expr {$y - $c/2.0 - 1.9}]
+        capbank $c $n [expr {$xbank + $n*($c + 3.06)/2.0}] $y $top $bottom
+        set y [expr {$y - $c/2.0 - 1.9}]
+    }
 }
 
 # ---------------------------------------------------------------------------
