@@ -418,6 +418,28 @@ instance with ``nf``: 105 from the 17 units, 30 from the six switched
 cascodes, 15 from the bias devices mpcp, mpm2, mncn, mpyp and mpcd, and the 8
 dummies.
 
+Drawn to the final pump and bias netlists the extracted core holds 294
+devices. They are 242 MOSFETs (the schematic's 71 in 234 fingers, and the 8
+dummies), 44 MIM units and 8 resistors, two of them dummies. One charge run at
+ss_hot with the output at 1.15 V (``signoff sim ... --at vout=1.15``) took
+95.7 s of CPU on the extracted core against 41.5 s on the schematic, run one
+after the other. The flow steps of that drawing took the times below.
+
+==================================================  ==========  ==========
+Step                                                Wall        CPU
+==================================================  ==========  ==========
+``make layout``                                     1.2 s       1.2 s
+``signoff extract`` (LVS and extraction)            4.1 s       4.8 s
+DRC, both decks (``--only drc``)                    15.8 s      21.4 s
+core mismatch row, five corners (``--only spec``)   41.9 s      292 s
+whole ``signoff run signoff/core.toml``             45.9 s      289 s
+faults check of padtrac.toml (``--only faults``)    656 s       4770 s
+==================================================  ==========  ==========
+
+The faults check of padtrac.toml runs every row of the configuration on the
+clean copy and then the startup row on the patched one, and with the drawn
+core that clean run is most of its time.
+
 Drawn core: X-node wiring capacitance
 -------------------------------------
 
@@ -443,31 +465,45 @@ unit drain contacts on the middle third, tracks 1 um (PMOS) and     61       34
 0.8 um (NMOS) from the row centre, VCP sinks on their own track
 VCP sink bridge on metal 4 moved from over the units to over the    61       34
 top dummy (xn to VCP from 0.25 fF to 0.03 fF)
+final netlists, DN cascodes in six fingers of 0.75 um               61       37
+unit drain contacts 0.7 um beyond their tracks, tracks 0.6 um       53       36
+from the row centre
+DN units next to the feed, so that the xn strap spans them alone    53       33
 ==================================================================  =======  =======
+
+The DN cascodes of the final netlists have six fingers of 0.75 um in place of
+four of 0.5 um. Each puts three X contact columns beside wider gate poly, and
+xn to gdo, gdd and gdt rose from 1.1 to 2.2 fF each. The cascodes keep full X
+contacts, because an X column carries 33 uA and its diffusion would drop about
+50 mV with contacts at the strap end only. The units and the xn strap gave the
+capacitance back instead. The reference diode, which cancels from the UP/DN
+ratio, moved out of the middle of the NMOS array, and xnr, xnf and pm share
+the track on the far side of the row centre from xn.
 
 The split by neighbour net before and after:
 
-==============================  ===========  ==========
-Neighbour                       First cut    Now
-==============================  ===========  ==========
-xp to VBP, VDD                  50.3, 44.3   20.0, 17.2
-xp to TUP, DUMP, OUT_INT        9.8 each     4.4 each
-xp to guo, gud, gut             3.8 each     2.8 each
-xp to xpd and others            1.1          2.3
-xn to VBN, VSS                  25.5, 15.8   12.4, 9.2
-xn to TDN, DUMP, OUT_INT        4.0 each     1.8 each
-xn to gdo, gdd, gdt             1.6 each     1.1 each
-xn to pm, xnr, xnf and others   2.5          3.0
-==============================  ===========  ==========
+==============================  ===========  ================  ==============
+Neighbour                       First cut    Previous netlist  Final netlists
+==============================  ===========  ================  ==============
+xp to VBP, VDD                  50.3, 44.3   20.0, 17.2        15.2, 13.5
+xp to TUP, DUMP, OUT_INT        9.8 each     4.4 each          4.4 each
+xp to guo, gud, gut             3.8 each     2.8 each          2.8 each
+xp to xpd and others            1.1          2.3               3.0
+xn to VBN, VSS                  25.5, 15.8   12.4, 9.2         9.1, 6.8
+xn to TDN, DUMP, OUT_INT        4.0 each     1.8 each          2.0 each
+xn to gdo, gdd, gdt             1.6 each     1.1 each          2.2 each
+xn to pm, xnr, xnf and others   2.5          3.0               4.3
+==============================  ===========  ================  ==============
 
 The coupling of X to its output and dump gate wires stays balanced on both
-sources (imbalance 0 fF). The uncontacted ends of a unit drain drop less than
-3 mV (197 ohm/sq P+ diffusion, 0.29 um wide between the gates, 5 um from the
-contacts, 2.5 uA a finger), and the sources keep full contacts and metal. On
-the charge bench at ss_hot with the output at 1.15 V the net charge at zero
-phase error of the extracted core moved from -5.63 fC to -5.09 fC. The row
-stays missed, and the remaining capacitance is the unit contacts next to the
-gates and the cascodes' own columns.
+sources (imbalance 0 fF), and X couples to VCP and VCN by less than 0.04 fF.
+The uncontacted ends of a unit drain reach 6.2 um (PMOS) and 3.7 um (NMOS)
+from the contacts and drop at most 4.4 and 2.4 mV (197 and 120 ohm/sq
+diffusion 0.29 um wide between the gates, 5 and 8.3 uA a drain column), and
+the sources keep full contacts and metal. On the previous netlist the net
+charge at zero phase error of the extracted core moved from -5.63 fC to
+-5.09 fC (charge bench, ss_hot, output at 1.15 V). The remaining capacitance
+is the unit contacts next to the gates and the cascodes' own columns.
 
 Drawn core: cut drain contacts broke the contact enclosure
 ----------------------------------------------------------
@@ -802,3 +838,62 @@ The remaining spread of 4.7 to 6.0 fC over the window at each locked corner
 comes from the hand-over slope. Closing the row with margin needs a steering
 scheme in which neither source's pulse width depends on a gate-drive tail, and
 a rail whose kick does not reach X while the output conducts.
+
+Drawn core: two-finger turn-on drivers crowded the pin metal
+------------------------------------------------------------
+
+The drawing to the final netlists matched its schematic at the first
+extraction, and its first DRC run failed with one m3.2 error in the KLayout
+deck and six met3.2 errors in Magic's, at the driver of the DN test cascode. With two fingers the
+low-threshold turn-on device's gate pin (frd) sat 0.64 um from that of the
+turn-off device, and the two via stacks on the frd track left less than 0.3 um
+of metal 3 between them. The turn-on device now stands on the other side of
+its drain pin, and DRC is clean in both decks.
+
+Drawn core: start-up fault in both views
+----------------------------------------
+
+Once padtrac.toml gives padtrac_core its layout, every bench of the chip
+simulates the extraction of the unpatched layout, so a planted fault that edits
+only the schematic can no longer reach the startup row. That form of the fault
+was not run. The fault ``vcn_fed_from_vbp`` now makes the same slip in the
+schematic and in the layout script, the gate of xmpm2 tied to VBP in place of
+pm, and is built with ``make layout``. Under
+``signoff run signoff/padtrac.toml --only faults`` the clean copy read 99.90 to
+100.06 uA at the five corners and the patched copy -0.0009 to -0.0001 uA
+(startup bench, extracted core).
+
+Drawn core: zero-phase charge and mode change on the extracted core
+-------------------------------------------------------------------
+
+The clean copy of that faults check ran every row of padtrac.toml on the
+extracted core at the five corners. The mismatch, charge slope, monotonicity,
+balance, leakage, test-pin, start-up, supply, overlap, clearing, bias and lock
+rows are met, the zero-phase charge and both mode-change rows are missed, and
+the model row has no bench yet. The zero-phase charge moves down by
+0.2 to 2.1 fC from attempt 2 on the schematic, most at the fast corners:
+
+========  =========================  =========================
+Corner    Schematic, fC              Extracted layout, fC
+========  =========================  =========================
+tt        +2.86 / +0.16 / -2.03      +1.99 / -0.82 / -3.09
+ss_cold   +3.18 / +0.31 / -2.29      +3.02 / -0.01 / -2.77
+ss_hot    +2.92 / -0.44 / -3.07      +1.57 / -1.68 / -4.21
+ff_cold   +0.79 / -1.74 / -3.87      -0.32 / -3.02 / -5.31
+ff_hot    +1.17 / -1.66 / -3.68      -0.74 / -3.65 / -5.75
+========  =========================  =========================
+
+Figures are q0 at 0.45 / 0.8 / 1.15 V. The charge bench at ss_hot run in both
+views one after the other (``signoff sim``) repeats the ss_hot line of each
+column within 0.01 fC. The shift is nearly the same at the three output
+voltages, while the X nodes are lighter than on the previous drawing and their
+couplings to the output and dump gate wires are balanced, so it is not the
+X-step term. Its cause is not established and no layout change was tried
+against it.
+
+The mode-change rows are missed on the schematic as well. The modechange bench
+gave 2.31 and 2.35 mV of DUMP error at ff_hot after read UP and read DN, and
+0.528 and 0.529 fC of charge error at ss_cold (schematic), against at most
+0.8 mV and 0.11 fC in the entry After a read mode, which predates the final
+netlists. The extracted core reads 3.04 and 3.08 mV at ff_hot and 0.90 and
+0.94 fC at ss_cold.
