@@ -580,10 +580,10 @@ dev mncn $xcn A VCN B ycn G VCN
 
 # dn turn-on drivers from VCN in their own well, the dn logic's pmos and the start mirror
 array set row [list facing -1 channel C1 edge $dnedge2 rail $dnrail]
-set e [pinoffset mpgdo]
-dev mpgdo [expr {-$a - $e}] A =VCN B gdo G bdn
-dev mpgdt [expr {-$e}] A =VCN B gdt G frd
-dev mpgdd [expr {$a + $e}] A =VCN B gdd bside left G edn
+set offset [pinoffset mpgdo]
+dev mpgdo [expr {-$a - $offset}] A =VCN B gdo G bdn
+dev mpgdt [expr {-$offset}] A =VCN B gdt G frd
+dev mpgdd [expr {$a + $offset}] A =VCN B gdd bside left G edn
 dev mpdc [expr {$lx + 2}] A bdn B =VDD G adn atrail 1
 dev mpdb [expr {$lx - 2}] A adn B =VDD G ndn atrail 1
 dev mpdab [expr {$lx - 6}] A ndn B =VDD G RUN atrail 1
@@ -602,11 +602,11 @@ set vr0 [expr {$rx - 3.5}]
 set vr1 [expr {$rx + 30}]
 rail VDD $trunkx(left,VDD) $vl1 $dnrail
 tapline n $vl0 $vl1 $dnrail
-rail VCN [expr {-$a - $e - 1.8}] [expr {$a + $e + 1.8}] $dnrail n
-foreach x [list [expr {-$a - 2*$e}] [expr {-2*$e}] [expr {$a + 2*$e}]] {tapstrip n $x $dnrail $dnedge2}
+rail VCN [expr {-$a - $offset - 1.8}] [expr {$a + $offset + 1.8}] $dnrail n
+foreach x [list [expr {-$a - 2*$offset}] [expr {-2*$offset}] [expr {$a + 2*$offset}]] {tapstrip n $x $dnrail $dnedge2}
 rail VDD $vr0 $vr1 $dnrail n
 rect nwell [expr {$vl0 - 0.5}] [expr {$dnrail + 0.6}] [expr {$vl1 + 0.5}] [expr {$dnedge2 - 0.3}]
-rect nwell [expr {-$a - 2*$e - 0.8}] [expr {$dnrail + 0.6}] [expr {$a + 2*$e + 0.8}] [expr {$dnedge2 - 0.3}]
+rect nwell [expr {-$a - 2*$offset - 0.8}] [expr {$dnrail + 0.6}] [expr {$a + 2*$offset + 0.8}] [expr {$dnedge2 - 0.3}]
 rect nwell [expr {$vr0 - 0.5}] [expr {$dnrail + 0.6}] [expr {$vr1 + 0.5}] [expr {$dnedge2 - 0.3}]
 via1 $trunkx(left,VDD) $dnrail
 via2 $trunkx(left,VDD) $dnrail
