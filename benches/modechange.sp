@@ -19,13 +19,14 @@ xdut ref div iref test_up test_dn out test vdd 0 padtrac
 xload pad vdd 0 padtrac_pad_load
 
 * clocks
-* The 37.1 MHz clocks are in phase and gated by kit cells. Cycles 15 to 22 run
-* once DUMP has recovered from the first clearing sequence, which holds UP for
-* 40 ns, and cycle 22 gives the settled figures. Cycles 42 to 58 follow the read
-* mode and its clearing sequence, and cycle 58 starts 0.5 us after the read mode
-* ends.
+* The 37.1 MHz clocks are in phase and gated by kit cells. Cycles 6 to 22 run
+* after the first clearing sequence and cycle 22 gives the settled figures.
+* Cycles 42 to 58 follow the read mode and its clearing sequence, and cycle 58
+* starts 0.5 us after the read mode ends. Both stretches toggle the pump for
+* about 16 cycles, because the rails take that long to settle under the gate
+* charge and a shorter reference reads a false error.
 vclock clock 0 pulse(0 {vdd} {tclock-50p} 100p 100p {period/2-100p} {period})
-vclock_enable clock_enable 0 pwl(0 0 {tclock+14.75*period} 0 {tclock+14.75*period+0.1n} {vdd}
+vclock_enable clock_enable 0 pwl(0 0 {tclock+5.75*period} 0 {tclock+5.75*period+0.1n} {vdd}
 + {tclock+22.75*period} {vdd} {tclock+22.75*period+0.1n} 0
 + {tclock+41.75*period} 0 {tclock+41.75*period+0.1n} {vdd})
 vref_clear ref_clear 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0

@@ -269,8 +269,9 @@ After a read mode
 -----------------
 
 The mode-change bench reads the settled DUMP level and zero-phase charge in
-the eighth cycle of normal operation, once DUMP has recovered from the first
-clearing sequence. It then holds read UP or read DN for 0.42 us with the clocks
+the seventeenth cycle of normal operation after the first clearing sequence
+(the eighth in the runs of the table below, see the entry on the mode-change
+reference). It then holds read UP or read DN for 0.42 us with the clocks
 stopped, leaves it, runs the clearing sequence, restarts the clocks in phase
 and reads the same figures in the cycle that starts 0.5 us after the read mode
 ended. The clearing sequence itself holds UP for 40 ns and pulls DUMP down by
@@ -897,3 +898,17 @@ gave 2.31 and 2.35 mV of DUMP error at ff_hot after read UP and read DN, and
 0.8 mV and 0.11 fC in the entry After a read mode, which predates the final
 netlists. The extracted core reads 3.04 and 3.08 mV at ff_hot and 0.90 and
 0.94 fC at ss_cold.
+
+Mode-change reference was not settled
+-------------------------------------
+
+The misses above came from the bench. Its settled reference was the eighth
+cycle of toggling, while the cycle after the read mode was the seventeenth,
+and VCP and VCN keep moving for more than eight cycles under the gate charge
+of the switched cascodes (1.5 mV on VCP and 0.7 mV on VCN between the two,
+ff_hot, schematic). With the reference also taken after 17 cycles the
+modechange bench reads 0.014 mV and 0.001 fC at ff_hot and 0.69 mV and
+0.051 fC at ss_cold (schematic, ``signoff sim``), and shortening the 40 um
+filter resistors of VBN and VBP to 10 um had changed nothing (2.31 mV at
+ff_hot), which rules out the bias filters. The rows and their bounds are
+unchanged.
