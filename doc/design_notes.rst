@@ -907,8 +907,9 @@ cycle of toggling, while the cycle after the read mode was the seventeenth,
 and VCP and VCN keep moving for more than eight cycles under the gate charge
 of the switched cascodes (1.5 mV on VCP and 0.7 mV on VCN between the two,
 ff_hot, schematic). With the reference also taken after 17 cycles the
-modechange bench reads 0.014 mV and 0.001 fC at ff_hot and 0.69 mV and
-0.051 fC at ss_cold (schematic, ``signoff sim``), and shortening the 40 um
+modechange bench reads 0.014 mV and 0.001 fC at ff_hot (schematic) and
+0.69 mV and 0.051 fC at ss_cold (extracted core), both with ``signoff sim``.
+Shortening the 40 um
 filter resistors of VBN and VBP to 10 um had changed nothing (2.31 mV at
 ff_hot), which rules out the bias filters. The rows and their bounds are
 unchanged.
