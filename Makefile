@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 
 .PHONY: sim test pytest signoff layout stimulus clean
 
-sim:
+sim: layout
 	signoff sim signoff/padtrac.toml lock --corner tt
 
 test: pytest signoff
