@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and
-its fix. Figures are from schematic simulations with ``signoff sim`` unless an
-entry says otherwise.
+Each entry is a failure met while the design was built, with its cause and
+its fix, or a diagnostic run behind a design choice. Figures are from
+schematic simulations with ``signoff sim`` unless an entry says otherwise, and
+an entry that names the extracted core means padtrac_core simulated from its
+capacitance-only extraction with the other blocks as schematics.
 
 Bias has a zero-current state when VCN is fed from VBP
 -------------------------------------------------------
@@ -909,7 +911,21 @@ of the switched cascodes (1.5 mV on VCP and 0.7 mV on VCN between the two,
 ff_hot, schematic). With the reference also taken after 17 cycles the
 modechange bench reads 0.014 mV and 0.001 fC at ff_hot (schematic) and
 0.69 mV and 0.051 fC at ss_cold (extracted core), both with ``signoff sim``.
-Shortening the 40 um
-filter resistors of VBN and VBP to 10 um had changed nothing (2.31 mV at
-ff_hot), which rules out the bias filters. The rows and their bounds are
-unchanged.
+Shortening the 40 um filter resistors of VBN and VBP to 10 um had changed
+nothing (2.31 mV at ff_hot), which rules out the bias filters. The rows and
+their bounds are unchanged.
+
+Probes inside the drawn core
+----------------------------
+
+With padtrac_core simulated from its layout, the bias bench failed at tt with
+``no such vector as 'v(xdut.xcore.xbias.pm)'`` and four more. signoff turns a
+probe such as v(xcore.xpump.xp), where the drawn cell is placed in the deck
+itself, into its flat extracted name (xcore.xpump_xp), but not a probe that
+reaches the drawn cell through a schematic parent (xdut.xcore.xpump.xp).
+Nets of the core's own level, such as v(xdut.xcore.vcp), are found either way.
+The bias bench therefore places the top level's four blocks and its wire loads
+in the deck itself, and reads the same figures in both views (1.87 % at tt on
+the schematic, 1.75 % on the extraction of the core as drawn then). The other
+benches probe only the core's own nets.
+
