@@ -114,6 +114,16 @@ proc rail {net x0 x1 y {tap ""}} {
 
 # generated cells, one for each size, contact side and metal coverage;
 # extra holds more generator parameters (viasrc is the odd columns' metal 1)
+# the generator places its cell in the edit cell, so the use is deleted and
+# the definition kept for placing
+proc generate {device params} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device generated {*}$params
+    set cell [instance list celldef generated]
+    select cell generated
+    delete
+    return $cell
+}
 proc devcell {model w l nf top bottom {extra {}}} {
     global cellof
     set key "$model $w $l $nf $top $bottom $extra"
@@ -125,12 +135,7 @@ proc devcell {model w l nf top bottom {extra {}}} {
         dict set p guard 0
         dict set p topc $top
         dict set p botc $bottom
-        set p [dict merge $p $extra]
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$model generated {*}$p
-        set cellof($key) [instance list celldef generated]
-        select cell generated
-        delete
+        set cellof($key) [generate $model [dict merge $p $extra]]
     }
     return $cellof($key)
 }
@@ -663,12 +668,7 @@ foreach name $rnames {
     set p [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
     dict set p l $l
     dict set p guard 0
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 generated {*}$p
-    set cell [instance list celldef generated]
-    select cell generated
-    delete
-    place $cell $x [expr {$yb + $l/2.0}]
+    place [generate res_high_po_0p69 $p] $x [expr {$yb + $l/2.0}]
     set ytop [expr {$yb + $l + 1.0}]
     set ybot [expr {$yb - 1.0}]
     if {$name eq "dummy"} {
@@ -710,12 +710,7 @@ proc capbank {c n xc yc top bottom} {
     dict set p l $c
     dict set p nx $n
     dict set p ny 1
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated {*}$p
-    set cell [instance list celldef generated]
-    select cell generated
-    delete
-    place $cell $xc $yc
+    place [generate cap_mim_m3_1 $p] $xc $yc
     set px [expr {$c + 3.06}]
     set yt [expr {$yc + $c/2.0 + 1.1}]
     set ylow [expr {$yc - $c/2.0 - 1.1}]
