@@ -1,25 +1,18 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+import command
+from command import figures
 from padtrac import coupling
 from padtrac.coupling import CouplingError
 
 CASES = Path(__file__).parent / "cases"
-ROOT = Path(__file__).resolve().parents[1]
 KNOWN = CASES / "coupling_core.spice"
 
 
 def run(*arguments):
-    return subprocess.run([sys.executable, "-m", "padtrac.coupling", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True)
-
-
-def figures(stdout):
-    pairs = [line.split(" = ") for line in stdout.splitlines()]
-    return {name: float(value) for name, value in pairs}
+    return command.run("padtrac.coupling", *arguments)
 
 
 # known answer: xp to guo 3.5 fF, to gud 1.5 fF; xn to gdo 1 fF, to gdd 3 fF

@@ -1,26 +1,19 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import command
+from command import figures
 from padtrac import measure, stimulus
 from padtrac.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
-ROOT = Path(__file__).resolve().parents[1]
 STEPS = np.array(stimulus.STEPS)
 
 
 def run(*arguments):
-    return subprocess.run([sys.executable, "-m", "padtrac.measure", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True)
-
-
-def figures(stdout):
-    pairs = [line.split(" = ") for line in stdout.splitlines()]
-    return {name: float(value) for name, value in pairs}
+    return command.run("padtrac.measure", *arguments)
 
 
 def write_columns(path, names, *columns):
