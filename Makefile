@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff layout stimulus clean
+.PHONY: sim test pytest signoff layout stimulus clean records linearity spur model-parameters spur-samples
 
 sim: layout
 	signoff sim signoff/padtrac.toml lock --corner tt
@@ -17,6 +17,39 @@ signoff: layout
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/padtrac_core.tcl
+
+# long records from the model, written into doc/
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+RECORDS := build/records
+SIMS := build/signoff/padtrac.sim
+
+records: linearity spur
+
+linearity: model-parameters
+	$(PYTHON) -m padtrac.records linearity $(RECORDS)/parameters
+
+spur: model-parameters spur-samples
+	$(PYTHON) -m padtrac.records spur $(RECORDS)/parameters $(RECORDS)
+
+model-parameters: layout
+	mkdir -p $(RECORDS)/parameters
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/padtrac.toml model --corner $$corner || exit 1; \
+	    cp $(SIMS).model/spec/model/$$corner/parameters.json $(RECORDS)/parameters/$$corner.json || exit 1; \
+	done
+
+spur-samples: layout
+	mkdir -p $(RECORDS)
+	for corner in $(CORNERS); do \
+	    for bench in mismatch overlap; do \
+	        signoff sim signoff/padtrac.toml $$bench --corner $$corner --samples 30 || exit 1; \
+	        rm -rf $(RECORDS)/$${bench}_$$corner; \
+	        cp -r $(SIMS).$$bench/spec/$$bench $(RECORDS)/$${bench}_$$corner || exit 1; \
+	    done; \
+	    signoff sim signoff/padtrac.toml leakage --corner $$corner || exit 1; \
+	    rm -rf $(RECORDS)/leakage_$$corner; \
+	    cp -r $(SIMS).leakage/spec/leakage $(RECORDS)/leakage_$$corner || exit 1; \
+	done
 
 stimulus:
 	$(PYTHON) -m padtrac.stimulus

@@ -30,6 +30,7 @@ meas tran leak_avg avg i(vmeter) from=2u to=3u
 meas tran late_avg avg i(vmeter) from=4u to=5u
 let leak_na = abs(leak_avg)*1e9
 let leak_late_na = abs(late_avg)*1e9
-print leak_na leak_late_na
+let leak_signed_na = leak_avg*1e9
+print leak_na leak_late_na leak_signed_na
 .endc
 .end

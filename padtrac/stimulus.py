@@ -29,6 +29,7 @@ class Cycle:
 
 @dataclass(frozen=True)
 class Schedule:
+    steps: tuple
     ref_rises: tuple
     div_rises: tuple
     cycles: tuple
@@ -39,18 +40,18 @@ class Schedule:
         last = {}
         for cycle in self.cycles:
             last[cycle.step] = cycle
-        return [last[step] for step in range(len(STEPS))]
+        return [last[step] for step in range(len(self.steps))]
 
 
-def schedule():
-    """Edge times, phase steps and charge windows of the charge testbench."""
+def schedule(steps=STEPS, cycles_per_step=CYCLES_PER_STEP, warmup=WARMUP_CYCLES):
+    """Edge times, phase steps and charge windows of a phase sweep."""
     # clearing: two REF edges, then one DIV edge
     ref_rises = [FIRST_EDGE, FIRST_EDGE + PERIOD]
     div_rises = [FIRST_EDGE + 1.25 * PERIOD]
 
-    phases = [0.0] * WARMUP_CYCLES
-    for phase in STEPS:
-        phases += [phase] * CYCLES_PER_STEP
+    phases = [0.0] * warmup
+    for phase in steps:
+        phases += [phase] * cycles_per_step
 
     start = FIRST_EDGE + 2.5 * PERIOD
     cycles = []
@@ -58,13 +59,13 @@ def schedule():
         ref = start + index * PERIOD
         ref_rises.append(ref)
         div_rises.append(ref + phase)
-        sweep_index = index - WARMUP_CYCLES
+        sweep_index = index - warmup
         if sweep_index >= 0:
-            cycles.append(Cycle(step=sweep_index // CYCLES_PER_STEP, phase=phase,
+            cycles.append(Cycle(step=sweep_index // cycles_per_step, phase=phase,
                                 ref_rise=ref, div_rise=ref + phase,
                                 start=ref - PERIOD / 2, stop=ref + PERIOD / 2))
 
-    return Schedule(ref_rises=tuple(ref_rises), div_rises=tuple(div_rises),
+    return Schedule(steps=tuple(steps), ref_rises=tuple(ref_rises), div_rises=tuple(div_rises),
                     cycles=tuple(cycles), stop=cycles[-1].stop + TAIL)
 
 

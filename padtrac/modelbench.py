@@ -1,0 +1,232 @@
+"""Model bench: block runs give the model its parameters at one corner, then
+the model and a short transistor sweep are compared on net charge per cycle.
+
+Run by signoff as a command bench, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_CORNER.
+"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from padtrac import measure, model, stimulus
+from padtrac.measure import MeasureError
+
+ROOT = model.ROOT
+STEPS = (-5e-9, -1e-9, -0.2e-9, -20e-12, 0.0, 20e-12, 0.2e-9, 1e-9, 5e-9)
+CYCLES_PER_STEP = 3
+WARMUP_CYCLES = 10
+PULSE_LEAD = 2.5e-9
+PULSE_STEPS = (0.0, PULSE_LEAD, -PULSE_LEAD)
+ZERO_SETTLED = 0.2e-15
+SETTLE_WINDOW = 1.2e-9
+SETTLE_LEAST = 20e-12
+LATER_EDGE_CLEAR = 0.7e-9
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def deck(bench, header, netlist, params=None):
+    """A bench deck with the corner's header and cells, its includes made absolute."""
+    params = dict(params or {})
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    text = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        include = re.match(r"\.include\s+(\S+)\s*$", line)
+        param = re.match(r"\.param\s+(\w+)\s*=\s*\S+\s*$", line)
+        if include and (ROOT / include.group(1)).is_file():
+            line = f".include {ROOT / include.group(1)}"
+        elif param and param.group(1) in params:
+            line = f".param {param.group(1)}={params.pop(param.group(1))}"
+        text.append(line)
+    if params:
+        raise MeasureError(f"{bench} has no .param line for {', '.join(params)}")
+    return "\n".join(text) + "\n"
+
+
+def figures(log, names):
+    """The named figures that a deck printed as 'name = value'."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"unparsed figure line {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    bad = [name for name, value in found.items() if not np.isfinite(value)]
+    if bad:
+        raise MeasureError(f"not finite: {', '.join(bad)}")
+    return found
+
+
+class Corner:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+
+    def simulate(self, name, bench, params=None, extra=None, names=()):
+        """Runs one deck in its own folder and returns its printed figures."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for file_name, text in (extra or {}).items():
+            (folder / file_name).write_text(text)
+        (folder / "run.sp").write_text(deck(bench, self.header, self.netlist, params))
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                capture_output=True, text=True)
+        (folder / "run.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise MeasureError(f"{name}: ngspice exit {result.returncode}, see {folder / 'run.log'}")
+        try:
+            return folder, figures(result.stdout, names)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+
+
+def settling_time(time, current, start, stop, level, tov, window=SETTLE_WINDOW):
+    """Time constant of a source's current after its turn-on, from one lone pulse.
+
+    current is signed so that the source gives +level once settled. Turn-on is
+    the last rise through level / 2 between start and stop. The deviation from
+    level after the minimum pulse is taken as an exponential, so the areas of
+    its two halves of window have the ratio exp(-window / (2 tau)).
+    """
+    grid = np.arange(start, stop, 1e-12)
+    signal = np.interp(grid, time, current)
+    rises = np.flatnonzero((signal[:-1] < level / 2) & (signal[1:] >= level / 2))
+    if len(rises) == 0:
+        raise MeasureError("no turn-on found in a lone pulse")
+    since = grid - grid[rises[-1]] - tov
+    if since[-1] < window:
+        raise MeasureError("the settling window runs past the other source's edge")
+    deviation = signal - level
+    halves = []
+    for low, high in ((0.0, window / 2), (window / 2, window)):
+        inside = (since >= low) & (since <= high)
+        halves.append(np.trapezoid(deviation[inside], since[inside]))
+
+    # a deviation that changes sign or grows gets a bound instead
+    ratio = halves[1] / halves[0] if halves[0] != 0 else 0.0
+    ratio = np.clip(ratio, np.exp(-window / (2 * SETTLE_LEAST)), np.exp(-0.5))
+    return float(-window / (2 * np.log(ratio)))
+
+
+def pulses(corner, vout):
+    """Net charge per cycle at zero phase error and with each source leading, and
+    each source's settling time after turn-on, from one run."""
+    plan = stimulus.schedule(PULSE_STEPS, CYCLES_PER_STEP, WARMUP_CYCLES)
+    folder, _ = corner.simulate(f"pulses_{vout:g}", "model_sweep.sp", {"vout": vout},
+                                extra={"model_stimulus.inc": stimulus.render(plan)})
+    time, current = measure.read_wrdata(folder / "model_sweep.dat", count=2).values()
+    charges = measure.window_charges(time, current, [(cycle.start, cycle.stop) for cycle in plan.cycles])
+    zero = [charge for cycle, charge in zip(plan.cycles, charges) if cycle.step == 0]
+    if abs(zero[-1] - zero[-2]) > ZERO_SETTLED:
+        raise MeasureError(f"pulses_{vout:g}: the charge at zero phase error has not settled "
+                           f"({(zero[-1] - zero[-2]) * 1e15:+.3f} fC in a cycle)")
+    last = {cycle.step: (cycle, charge) for cycle, charge in zip(plan.cycles, charges)}
+    return last, time, current
+
+
+def block_figures(corner):
+    """Source currents, minimum pulses, charge per cycle and settling, and leakage at each output."""
+    _, currents = corner.simulate("currents", "model_currents.sp", names=[
+        f"i_{source}_{point}_ua" for source in ("up", "dn") for point in ("low", "mid", "high")])
+    _, overlap = corner.simulate("overlap", "overlap.sp", names=["tov_up_ns", "tov_dn_ns"])
+    tov = {"up": overlap["tov_up_ns"] * 1e-9, "dn": overlap["tov_dn_ns"] * 1e-9}
+    blocks = {name: [] for name in model.BLOCKS}
+    for k, point in enumerate(("low", "mid", "high")):
+        blocks["i_up"].append(currents[f"i_up_{point}_ua"] * 1e-6)
+        blocks["i_dn"].append(currents[f"i_dn_{point}_ua"] * 1e-6)
+
+    for k, vout in enumerate(model.OUTPUTS):
+        _, park = corner.simulate(f"leakage_{vout:g}", "leakage.sp", {"vout": vout},
+                                  names=["leak_signed_na"])
+        blocks["leak"].append(park["leak_signed_na"] * 1e-9)
+
+        last, time, current = pulses(corner, vout)
+        blocks["q0"].append(last[0][1])
+        blocks["q_up_lead"].append(last[1][1])
+        blocks["q_dn_lead"].append(last[2][1])
+        up_cycle, dn_cycle = last[1][0], last[2][0]
+        blocks["settle_up"].append(settling_time(
+            time, current, up_cycle.ref_rise, up_cycle.div_rise + LATER_EDGE_CLEAR,
+            blocks["i_up"][k], tov["up"]))
+        blocks["settle_dn"].append(settling_time(
+            time, -current, dn_cycle.div_rise, dn_cycle.ref_rise + LATER_EDGE_CLEAR,
+            blocks["i_dn"][k], tov["dn"]))
+    return blocks, tov
+
+
+def transistor_sweep(corner, vout):
+    plan = stimulus.schedule(STEPS, CYCLES_PER_STEP, WARMUP_CYCLES)
+    folder, _ = corner.simulate(f"sweep_{vout:g}", "model_sweep.sp", {"vout": vout},
+                                extra={"model_stimulus.inc": stimulus.render(plan)})
+    time, current = measure.read_wrdata(folder / "model_sweep.dat", count=2).values()
+    cycles = plan.last_cycles()
+    return measure.window_charges(time, current, [(cycle.start, cycle.stop) for cycle in cycles])
+
+
+def report(blocks, values, q_transistor, q_model):
+    ratio, (row, column) = model.agreement(q_model, q_transistor)
+    lines = [("agreement", ratio),
+             ("worst_vout", model.OUTPUTS[row]),
+             ("worst_phase_ps", STEPS[column] * 1e12),
+             ("worst_error_fc", (q_model[row, column] - q_transistor[row, column]) * 1e15)]
+    for point, vout in zip(model.POINTS, model.OUTPUTS):
+        suffix = point.lower()
+        lines += [(f"i_up_{suffix}_ua", values[f"I_UP_{point}"] * 1e6),
+                  (f"i_dn_{suffix}_ua", values[f"I_DN_{point}"] * 1e6),
+                  (f"q0_{suffix}_fc", blocks["q0"][model.OUTPUTS.index(vout)] * 1e15),
+                  (f"q_inj_{suffix}_fc", values[f"Q_INJ_{point}"] * 1e15),
+                  (f"q_apart_up_{suffix}_fc", values[f"Q_APART_UP_{point}"] * 1e15),
+                  (f"q_apart_dn_{suffix}_fc", values[f"Q_APART_DN_{point}"] * 1e15),
+                  (f"settle_up_{suffix}_ns", values[f"T_SETTLE_UP_{point}"]),
+                  (f"settle_dn_{suffix}_ns", values[f"T_SETTLE_DN_{point}"]),
+                  (f"leak_{suffix}_na", values[f"I_LEAK_{point}"] * 1e9)]
+    lines += [("tov_up_ns", values["T_OV_UP"]), ("tov_dn_ns", values["T_OV_DN"])]
+    return lines
+
+
+def main(argv=None):
+    try:
+        header, netlist, folder = (os.environ[name] for name in
+                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as error:
+        print(f"model bench: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+
+    try:
+        corner = Corner(folder, header, netlist)
+        blocks, tov = block_figures(corner)
+        values = model.parameters(blocks, PULSE_LEAD, tov["up"], tov["dn"])
+        q_transistor = np.array([transistor_sweep(corner, vout) for vout in model.OUTPUTS])
+
+        rtl = model.Model(Path(folder) / "model", values)
+        q_model = np.array([rtl.sweep(vout, STEPS) for vout in model.OUTPUTS])
+        lines = report(blocks, values, q_transistor, q_model)
+    except (MeasureError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    (Path(folder) / "parameters.json").write_text(json.dumps(values, indent=1) + "\n")
+    with open(Path(folder) / "compare.csv", "w") as handle:
+        handle.write("vout,phase_ps,q_transistor_fc,q_model_fc\n")
+        for row, vout in enumerate(model.OUTPUTS):
+            for column, phase in enumerate(STEPS):
+                handle.write(f"{vout},{phase * 1e12:g},{q_transistor[row, column] * 1e15:.4f},"
+                             f"{q_model[row, column] * 1e15:.4f}\n")
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
