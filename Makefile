@@ -33,22 +33,24 @@ spur: model-parameters spur-samples
 
 model-parameters: layout
 	mkdir -p $(RECORDS)/parameters
+	signoff sim signoff/padtrac.toml model
 	for corner in $(CORNERS); do \
-	    signoff sim signoff/padtrac.toml model --corner $$corner || exit 1; \
 	    cp $(SIMS).model/spec/model/$$corner/parameters.json $(RECORDS)/parameters/$$corner.json || exit 1; \
 	done
 
 spur-samples: layout
 	mkdir -p $(RECORDS)
-	for corner in $(CORNERS); do \
-	    for bench in mismatch overlap; do \
-	        signoff sim signoff/padtrac.toml $$bench --corner $$corner --samples 30 || exit 1; \
-	        rm -rf $(RECORDS)/$${bench}_$$corner; \
-	        cp -r $(SIMS).$$bench/spec/$$bench $(RECORDS)/$${bench}_$$corner || exit 1; \
+	for bench in mismatch overlap; do \
+	    signoff sim signoff/padtrac.toml $$bench --samples 30 || exit 1; \
+	    for corner in $(CORNERS); do \
+	        rm -rf $(RECORDS)/$${bench}_$$corner; mkdir -p $(RECORDS)/$${bench}_$$corner; \
+	        cp -r $(SIMS).$$bench/spec/$$bench/$${corner}_sample_* $(RECORDS)/$${bench}_$$corner || exit 1; \
 	    done; \
-	    signoff sim signoff/padtrac.toml leakage --corner $$corner || exit 1; \
-	    rm -rf $(RECORDS)/leakage_$$corner; \
-	    cp -r $(SIMS).leakage/spec/leakage $(RECORDS)/leakage_$$corner || exit 1; \
+	done
+	signoff sim signoff/padtrac.toml leakage
+	for corner in $(CORNERS); do \
+	    rm -rf $(RECORDS)/leakage_$$corner; mkdir -p $(RECORDS)/leakage_$$corner; \
+	    cp -r $(SIMS).leakage/spec/leakage/$${corner}_* $(RECORDS)/leakage_$$corner || exit 1; \
 	done
 
 stimulus:

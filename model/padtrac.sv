@@ -17,25 +17,39 @@ module padtrac_model #(
     parameter real I_DN_HIGH = 100e-6,
 
     // charge injected while both sources are on, beyond their currents, with
-    // the REF and DIV edges together
+    // the REF and DIV edges together and with UP or DN leading by LEAD_1 to
+    // LEAD_4 (ns)
     parameter real Q_INJ_LOW = 0.0,
     parameter real Q_INJ_MID = 0.0,
     parameter real Q_INJ_HIGH = 0.0,
-
-    // the same with UP or DN leading by much more than its source's settling
-    // time after turn-on
-    parameter real Q_APART_UP_LOW = 0.0,
-    parameter real Q_APART_UP_MID = 0.0,
-    parameter real Q_APART_UP_HIGH = 0.0,
-    parameter real Q_APART_DN_LOW = 0.0,
-    parameter real Q_APART_DN_MID = 0.0,
-    parameter real Q_APART_DN_HIGH = 0.0,
-    parameter real T_SETTLE_UP_LOW = 0.4,
-    parameter real T_SETTLE_UP_MID = 0.4,
-    parameter real T_SETTLE_UP_HIGH = 0.4,
-    parameter real T_SETTLE_DN_LOW = 0.4,
-    parameter real T_SETTLE_DN_MID = 0.4,
-    parameter real T_SETTLE_DN_HIGH = 0.4,
+    parameter real LEAD_1 = 0.1,
+    parameter real LEAD_2 = 0.35,
+    parameter real LEAD_3 = 1.5,
+    parameter real LEAD_4 = 3.0,
+    parameter real Q_UP_1_LOW = 0.0,
+    parameter real Q_UP_1_MID = 0.0,
+    parameter real Q_UP_1_HIGH = 0.0,
+    parameter real Q_UP_2_LOW = 0.0,
+    parameter real Q_UP_2_MID = 0.0,
+    parameter real Q_UP_2_HIGH = 0.0,
+    parameter real Q_UP_3_LOW = 0.0,
+    parameter real Q_UP_3_MID = 0.0,
+    parameter real Q_UP_3_HIGH = 0.0,
+    parameter real Q_UP_4_LOW = 0.0,
+    parameter real Q_UP_4_MID = 0.0,
+    parameter real Q_UP_4_HIGH = 0.0,
+    parameter real Q_DN_1_LOW = 0.0,
+    parameter real Q_DN_1_MID = 0.0,
+    parameter real Q_DN_1_HIGH = 0.0,
+    parameter real Q_DN_2_LOW = 0.0,
+    parameter real Q_DN_2_MID = 0.0,
+    parameter real Q_DN_2_HIGH = 0.0,
+    parameter real Q_DN_3_LOW = 0.0,
+    parameter real Q_DN_3_MID = 0.0,
+    parameter real Q_DN_3_HIGH = 0.0,
+    parameter real Q_DN_4_LOW = 0.0,
+    parameter real Q_DN_4_MID = 0.0,
+    parameter real Q_DN_4_HIGH = 0.0,
 
     // current into OUT with both sources off
     parameter real I_LEAK_LOW = 0.0,
@@ -67,18 +81,32 @@ module padtrac_model #(
         return mid + (v - V_MID) * (high - mid) / (V_HIGH - V_MID);
     endfunction
 
-    // injected charge after one source led the other by lead ns (UP if positive)
+    function automatic real between(input real x, input real x0, input real x1, input real y0, input real y1);
+        return y0 + (x - x0) * (y1 - y0) / (x1 - x0);
+    endfunction
+
+    // injected charge after one source led the other by lead ns (UP if
+    // positive), linear between the tabulated leads and held beyond the last
     function automatic real injected(input real lead, input real v);
-        real together, apart, settle;
-        together = over_window(v, Q_INJ_LOW, Q_INJ_MID, Q_INJ_HIGH);
+        real size, q0, q1, q2, q3, q4;
+        size = lead < 0.0 ? -lead : lead;
+        q0 = over_window(v, Q_INJ_LOW, Q_INJ_MID, Q_INJ_HIGH);
         if (lead >= 0.0) begin
-            apart = over_window(v, Q_APART_UP_LOW, Q_APART_UP_MID, Q_APART_UP_HIGH);
-            settle = over_window(v, T_SETTLE_UP_LOW, T_SETTLE_UP_MID, T_SETTLE_UP_HIGH);
+            q1 = over_window(v, Q_UP_1_LOW, Q_UP_1_MID, Q_UP_1_HIGH);
+            q2 = over_window(v, Q_UP_2_LOW, Q_UP_2_MID, Q_UP_2_HIGH);
+            q3 = over_window(v, Q_UP_3_LOW, Q_UP_3_MID, Q_UP_3_HIGH);
+            q4 = over_window(v, Q_UP_4_LOW, Q_UP_4_MID, Q_UP_4_HIGH);
         end else begin
-            apart = over_window(v, Q_APART_DN_LOW, Q_APART_DN_MID, Q_APART_DN_HIGH);
-            settle = over_window(v, T_SETTLE_DN_LOW, T_SETTLE_DN_MID, T_SETTLE_DN_HIGH);
+            q1 = over_window(v, Q_DN_1_LOW, Q_DN_1_MID, Q_DN_1_HIGH);
+            q2 = over_window(v, Q_DN_2_LOW, Q_DN_2_MID, Q_DN_2_HIGH);
+            q3 = over_window(v, Q_DN_3_LOW, Q_DN_3_MID, Q_DN_3_HIGH);
+            q4 = over_window(v, Q_DN_4_LOW, Q_DN_4_MID, Q_DN_4_HIGH);
         end
-        return together + (apart - together) * (1.0 - $exp(-(lead < 0.0 ? -lead : lead) / settle));
+        if (size <= LEAD_1) return between(size, 0.0, LEAD_1, q0, q1);
+        if (size <= LEAD_2) return between(size, LEAD_1, LEAD_2, q1, q2);
+        if (size <= LEAD_3) return between(size, LEAD_2, LEAD_3, q2, q3);
+        if (size <= LEAD_4) return between(size, LEAD_3, LEAD_4, q3, q4);
+        return q4;
     endfunction
 
     real q_overlap = 0.0;

@@ -13,10 +13,12 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "padtrac.sv", ROOT / "model" / "padtrac_sweep.sv")
 OUTPUTS = (0.45, 0.8, 1.15)
 POINTS = ("LOW", "MID", "HIGH")
-TABLES = ("I_UP", "I_DN", "Q_INJ", "Q_APART_UP", "Q_APART_DN", "T_SETTLE_UP", "T_SETTLE_DN", "I_LEAK")
-SCALARS = ("T_OV_UP", "T_OV_DN", "MISMATCH")
+LEADS = (0.1e-9, 0.35e-9, 1.5e-9, 3.0e-9)
+LEADING = tuple(f"Q_{source}_{k}" for source in ("UP", "DN") for k in range(1, len(LEADS) + 1))
+TABLES = ("I_UP", "I_DN", "Q_INJ") + LEADING + ("I_LEAK",)
+SCALARS = tuple(f"LEAD_{k}" for k in range(1, len(LEADS) + 1)) + ("T_OV_UP", "T_OV_DN", "MISMATCH")
 NAMES = tuple(f"{table}_{point}" for table in TABLES for point in POINTS) + SCALARS
-BLOCKS = ("i_up", "i_dn", "leak", "q0", "q_up_lead", "q_dn_lead", "settle_up", "settle_dn")
+BLOCKS = ("i_up", "i_dn", "leak", "q0", "q_up", "q_dn")
 ALLOWANCE_SHARE = 0.05
 ALLOWANCE_FLOOR = 1e-15
 
@@ -36,60 +38,49 @@ def overlap_charge(q, i_up, i_dn, tov_up, tov_dn, leak, phase=0.0, period=stimul
             - leak * (period - busy))
 
 
-def apart_charge(together, led, lead, settle):
-    """Overlap charge with one source far ahead, from the one measured after a lead.
-
-    The model moves from the together value to the apart one as
-    1 - exp(-lead / settle).
-    """
-    if not settle > 0:
-        raise MeasureError(f"settling time {settle!r} s is not positive")
-    return together + (led - together) / (1.0 - np.exp(-abs(lead) / settle))
-
-
-def parameters(blocks, lead, tov_up, tov_dn, mismatch=0.0):
+def parameters(blocks, tov_up, tov_dn, mismatch=0.0):
     """Model parameters in its own units (A, C, ns) from block figures in SI units.
 
-    blocks holds one value at each of OUTPUTS for each name in BLOCKS: the
-    source currents, the leakage, the net charge per cycle at zero phase error
-    and with UP or DN leading by lead, and each source's settling time.
+    blocks holds one value at each of OUTPUTS for the source currents (i_up,
+    i_dn), the leakage and the net charge per cycle at zero phase error (q0),
+    and one such list for each of LEADS with UP (q_up) or DN (q_dn) leading.
     """
     for name in BLOCKS:
         if name not in blocks:
             raise MeasureError(f"block figure {name} missing")
-        if len(blocks[name]) != len(OUTPUTS):
-            raise MeasureError(f"{name} has {len(blocks[name])} values, {len(OUTPUTS)} expected")
-        if not np.all(np.isfinite(blocks[name])):
-            raise MeasureError(f"{name} is not finite: {blocks[name]}")
-    for name in ("i_up", "i_dn", "settle_up", "settle_dn"):
-        if min(blocks[name]) <= 0:
-            raise MeasureError(f"{name} is not positive: {blocks[name]}")
+    tables = {"i_up": blocks["i_up"], "i_dn": blocks["i_dn"], "leak": blocks["leak"], "q0": blocks["q0"]}
+    for source in ("up", "dn"):
+        if len(blocks[f"q_{source}"]) != len(LEADS):
+            raise MeasureError(f"q_{source} has {len(blocks[f'q_{source}'])} leads, {len(LEADS)} expected")
+        for k, values in enumerate(blocks[f"q_{source}"], 1):
+            tables[f"q_{source}_{k}"] = values
+    for name, values in tables.items():
+        if len(values) != len(OUTPUTS):
+            raise MeasureError(f"{name} has {len(values)} values, {len(OUTPUTS)} expected")
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{name} is not finite: {values}")
+    for name in ("i_up", "i_dn"):
+        if min(tables[name]) <= 0:
+            raise MeasureError(f"{name} is not positive: {tables[name]}")
 
-    tables = {name: [] for name in TABLES}
-    for k in range(len(OUTPUTS)):
-        i_up, i_dn, leak = blocks["i_up"][k], blocks["i_dn"][k], blocks["leak"][k]
-        settle_up, settle_dn = blocks["settle_up"][k], blocks["settle_dn"][k]
+    result = {}
+    for k, point in enumerate(POINTS):
+        i_up, i_dn, leak = tables["i_up"][k], tables["i_dn"][k], tables["leak"][k]
 
         def overlap(q, phase):
             return overlap_charge(q, i_up, i_dn, tov_up, tov_dn, leak, phase)
 
-        together = overlap(blocks["q0"][k], 0.0)
-        tables["I_UP"].append(i_up)
-        tables["I_DN"].append(i_dn)
-        tables["I_LEAK"].append(leak)
-        tables["Q_INJ"].append(together)
-        tables["Q_APART_UP"].append(
-            apart_charge(together, overlap(blocks["q_up_lead"][k], lead), lead, settle_up))
-        tables["Q_APART_DN"].append(
-            apart_charge(together, overlap(blocks["q_dn_lead"][k], -lead), lead, settle_dn))
-        tables["T_SETTLE_UP"].append(settle_up * 1e9)
-        tables["T_SETTLE_DN"].append(settle_dn * 1e9)
-
-    result = {}
-    for table in TABLES:
-        for point, value in zip(POINTS, tables[table]):
-            result[f"{table}_{point}"] = float(value)
+        result[f"I_UP_{point}"] = i_up
+        result[f"I_DN_{point}"] = i_dn
+        result[f"I_LEAK_{point}"] = leak
+        result[f"Q_INJ_{point}"] = overlap(tables["q0"][k], 0.0)
+        for j, lead in enumerate(LEADS, 1):
+            result[f"Q_UP_{j}_{point}"] = overlap(tables[f"q_up_{j}"][k], lead)
+            result[f"Q_DN_{j}_{point}"] = overlap(tables[f"q_dn_{j}"][k], -lead)
+    for j, lead in enumerate(LEADS, 1):
+        result[f"LEAD_{j}"] = lead * 1e9
     result.update(T_OV_UP=tov_up * 1e9, T_OV_DN=tov_dn * 1e9, MISMATCH=float(mismatch))
+    result = {name: float(value) for name, value in result.items()}
     bad = [name for name, value in result.items() if not np.isfinite(value)]
     if bad:
         raise MeasureError(f"not finite: {', '.join(bad)}")

@@ -21,12 +21,8 @@ ROOT = model.ROOT
 STEPS = (-5e-9, -1e-9, -0.2e-9, -20e-12, 0.0, 20e-12, 0.2e-9, 1e-9, 5e-9)
 CYCLES_PER_STEP = 3
 WARMUP_CYCLES = 10
-PULSE_LEAD = 2.5e-9
-PULSE_STEPS = (0.0, PULSE_LEAD, -PULSE_LEAD)
+LEAD_STEPS = tuple(sorted([-lead for lead in model.LEADS] + [0.0] + list(model.LEADS)))
 ZERO_SETTLED = 0.2e-15
-SETTLE_WINDOW = 1.2e-9
-SETTLE_LEAST = 20e-12
-LATER_EDGE_CLEAR = 0.7e-9
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -91,78 +87,42 @@ class Corner:
             raise MeasureError(f"{name}: {error}") from None
 
 
-def settling_time(time, current, start, stop, level, tov, window=SETTLE_WINDOW):
-    """Time constant of a source's current after its turn-on, from one lone pulse.
-
-    current is signed so that the source gives +level once settled. Turn-on is
-    the last rise through level / 2 between start and stop. The deviation from
-    level after the minimum pulse is taken as an exponential, so the areas of
-    its two halves of window have the ratio exp(-window / (2 tau)).
-    """
-    grid = np.arange(start, stop, 1e-12)
-    signal = np.interp(grid, time, current)
-    rises = np.flatnonzero((signal[:-1] < level / 2) & (signal[1:] >= level / 2))
-    if len(rises) == 0:
-        raise MeasureError("no turn-on found in a lone pulse")
-    since = grid - grid[rises[-1]] - tov
-    if since[-1] < window:
-        raise MeasureError("the settling window runs past the other source's edge")
-    deviation = signal - level
-    halves = []
-    for low, high in ((0.0, window / 2), (window / 2, window)):
-        inside = (since >= low) & (since <= high)
-        halves.append(np.trapezoid(deviation[inside], since[inside]))
-
-    # a deviation that changes sign or grows gets a bound instead
-    ratio = halves[1] / halves[0] if halves[0] != 0 else 0.0
-    ratio = np.clip(ratio, np.exp(-window / (2 * SETTLE_LEAST)), np.exp(-0.5))
-    return float(-window / (2 * np.log(ratio)))
-
-
-def pulses(corner, vout):
-    """Net charge per cycle at zero phase error and with each source leading, and
-    each source's settling time after turn-on, from one run."""
-    plan = stimulus.schedule(PULSE_STEPS, CYCLES_PER_STEP, WARMUP_CYCLES)
-    folder, _ = corner.simulate(f"pulses_{vout:g}", "model_sweep.sp", {"vout": vout},
+def leads(corner, vout):
+    """Net charge per cycle at zero phase error and with UP or DN leading by
+    each of the model's leads, from one run."""
+    plan = stimulus.schedule(LEAD_STEPS, CYCLES_PER_STEP, WARMUP_CYCLES)
+    folder, _ = corner.simulate(f"leads_{vout:g}", "model_sweep.sp", {"vout": vout},
                                 extra={"model_stimulus.inc": stimulus.render(plan)})
     time, current = measure.read_wrdata(folder / "model_sweep.dat", count=2).values()
     charges = measure.window_charges(time, current, [(cycle.start, cycle.stop) for cycle in plan.cycles])
-    zero = [charge for cycle, charge in zip(plan.cycles, charges) if cycle.step == 0]
+    zero = [charge for cycle, charge in zip(plan.cycles, charges) if cycle.phase == 0.0]
     if abs(zero[-1] - zero[-2]) > ZERO_SETTLED:
-        raise MeasureError(f"pulses_{vout:g}: the charge at zero phase error has not settled "
+        raise MeasureError(f"leads_{vout:g}: the charge at zero phase error has not settled "
                            f"({(zero[-1] - zero[-2]) * 1e15:+.3f} fC in a cycle)")
-    last = {cycle.step: (cycle, charge) for cycle, charge in zip(plan.cycles, charges)}
-    return last, time, current
+    return {cycle.phase: charge for cycle, charge in zip(plan.cycles, charges)}
 
 
 def block_figures(corner):
-    """Source currents, minimum pulses, charge per cycle and settling, and leakage at each output."""
+    """Source currents, minimum pulses, charge per cycle at each lead, and leakage at each output."""
     _, currents = corner.simulate("currents", "model_currents.sp", names=[
         f"i_{source}_{point}_ua" for source in ("up", "dn") for point in ("low", "mid", "high")])
     _, overlap = corner.simulate("overlap", "overlap.sp", names=["tov_up_ns", "tov_dn_ns"])
-    tov = {"up": overlap["tov_up_ns"] * 1e-9, "dn": overlap["tov_dn_ns"] * 1e-9}
-    blocks = {name: [] for name in model.BLOCKS}
-    for k, point in enumerate(("low", "mid", "high")):
-        blocks["i_up"].append(currents[f"i_up_{point}_ua"] * 1e-6)
-        blocks["i_dn"].append(currents[f"i_dn_{point}_ua"] * 1e-6)
-
-    for k, vout in enumerate(model.OUTPUTS):
+    blocks = {
+        "i_up": [currents[f"i_up_{point}_ua"] * 1e-6 for point in ("low", "mid", "high")],
+        "i_dn": [currents[f"i_dn_{point}_ua"] * 1e-6 for point in ("low", "mid", "high")],
+        "leak": [], "q0": [],
+        "q_up": [[] for _ in model.LEADS], "q_dn": [[] for _ in model.LEADS],
+    }
+    for vout in model.OUTPUTS:
         _, park = corner.simulate(f"leakage_{vout:g}", "leakage.sp", {"vout": vout},
                                   names=["leak_signed_na"])
         blocks["leak"].append(park["leak_signed_na"] * 1e-9)
-
-        last, time, current = pulses(corner, vout)
-        blocks["q0"].append(last[0][1])
-        blocks["q_up_lead"].append(last[1][1])
-        blocks["q_dn_lead"].append(last[2][1])
-        up_cycle, dn_cycle = last[1][0], last[2][0]
-        blocks["settle_up"].append(settling_time(
-            time, current, up_cycle.ref_rise, up_cycle.div_rise + LATER_EDGE_CLEAR,
-            blocks["i_up"][k], tov["up"]))
-        blocks["settle_dn"].append(settling_time(
-            time, -current, dn_cycle.div_rise, dn_cycle.ref_rise + LATER_EDGE_CLEAR,
-            blocks["i_dn"][k], tov["dn"]))
-    return blocks, tov
+        charges = leads(corner, vout)
+        blocks["q0"].append(charges[0.0])
+        for k, lead in enumerate(model.LEADS):
+            blocks["q_up"][k].append(charges[lead])
+            blocks["q_dn"][k].append(charges[-lead])
+    return blocks, overlap["tov_up_ns"] * 1e-9, overlap["tov_dn_ns"] * 1e-9
 
 
 def transistor_sweep(corner, vout):
@@ -186,10 +146,8 @@ def report(blocks, values, q_transistor, q_model):
                   (f"i_dn_{suffix}_ua", values[f"I_DN_{point}"] * 1e6),
                   (f"q0_{suffix}_fc", blocks["q0"][model.OUTPUTS.index(vout)] * 1e15),
                   (f"q_inj_{suffix}_fc", values[f"Q_INJ_{point}"] * 1e15),
-                  (f"q_apart_up_{suffix}_fc", values[f"Q_APART_UP_{point}"] * 1e15),
-                  (f"q_apart_dn_{suffix}_fc", values[f"Q_APART_DN_{point}"] * 1e15),
-                  (f"settle_up_{suffix}_ns", values[f"T_SETTLE_UP_{point}"]),
-                  (f"settle_dn_{suffix}_ns", values[f"T_SETTLE_DN_{point}"]),
+                  *[(f"q_{source.lower()}_{k}_{suffix}_fc", values[f"Q_{source}_{k}_{point}"] * 1e15)
+                    for source in ("UP", "DN") for k in range(1, len(model.LEADS) + 1)],
                   (f"leak_{suffix}_na", values[f"I_LEAK_{point}"] * 1e9)]
     lines += [("tov_up_ns", values["T_OV_UP"]), ("tov_dn_ns", values["T_OV_DN"])]
     return lines
@@ -205,8 +163,8 @@ def main(argv=None):
 
     try:
         corner = Corner(folder, header, netlist)
-        blocks, tov = block_figures(corner)
-        values = model.parameters(blocks, PULSE_LEAD, tov["up"], tov["dn"])
+        blocks, tov_up, tov_dn = block_figures(corner)
+        values = model.parameters(blocks, tov_up, tov_dn)
         q_transistor = np.array([transistor_sweep(corner, vout) for vout in model.OUTPUTS])
 
         rtl = model.Model(Path(folder) / "model", values)

@@ -198,7 +198,7 @@ def spur_cases(values, mismatch, skew, leak):
         nominal[f"I_LEAK_{point}"] = 0.0
     ideal = dict(nominal)
     for point in model.POINTS:
-        for name in ("Q_INJ", "Q_APART_UP", "Q_APART_DN"):
+        for name in ("Q_INJ",) + model.LEADING:
             ideal[f"{name}_{point}"] = 0.0
         ideal[f"I_DN_{point}"] = ideal[f"I_UP_{point}"]
     ideal["T_OV_DN"] = ideal["T_OV_UP"]

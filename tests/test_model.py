@@ -17,8 +17,7 @@ def flat(value):
 def blocks(**changes):
     figures = {"i_up": [110e-6, 100e-6, 90e-6], "i_dn": [95e-6, 100e-6, 105e-6],
                "leak": [1e-9, 0.0, -1e-9], "q0": [2e-15, 0.0, -3e-15],
-               "q_up_lead": flat(0.0), "q_dn_lead": flat(0.0),
-               "settle_up": flat(0.4e-9), "settle_dn": flat(0.3e-9)}
+               "q_up": [flat(0.0) for _ in model.LEADS], "q_dn": [flat(0.0) for _ in model.LEADS]}
     figures.update(changes)
     return figures
 
@@ -47,22 +46,12 @@ def test_overlap_charge_rejects_a_pulse_that_is_no_minimum_pulse(tov_up, tov_dn)
         model.overlap_charge(0.0, 100e-6, 100e-6, tov_up, tov_dn, 0.0)
 
 
-def test_apart_charge_known_answer():
-    # after two time constants the charge has moved 1 - exp(-2) of the way
-    apart = model.apart_charge(1e-15, 1e-15 - 2e-15 * (1 - np.exp(-2)), 0.8e-9, 0.4e-9)
-    assert apart == pytest.approx(-1e-15, abs=1e-21)
-    assert model.apart_charge(1e-15, 0.0, -0.8e-9, 0.4e-9) == pytest.approx(
-        1e-15 - 1e-15 / (1 - np.exp(-2)), abs=1e-21)
-    with pytest.raises(MeasureError):
-        model.apart_charge(0.0, 1e-15, 1e-9, 0.0)
-
-
 def test_parameters_tables_and_units():
-    values = model.parameters(blocks(), 2e-9, 0.6e-9, 0.6e-9)
+    values = model.parameters(blocks(), 0.6e-9, 0.6e-9)
     assert values["I_UP_LOW"] == pytest.approx(110e-6)
     assert values["I_DN_HIGH"] == pytest.approx(105e-6)
     assert values["T_OV_UP"] == pytest.approx(0.6)
-    assert values["T_SETTLE_DN_MID"] == pytest.approx(0.3)
+    assert values["LEAD_2"] == pytest.approx(model.LEADS[1] * 1e9)
     assert values["Q_INJ_MID"] == pytest.approx(0.0, abs=1e-21)
     assert values["Q_INJ_LOW"] == pytest.approx(2e-15 - 110e-6 * 0.6e-9 + 95e-6 * 0.6e-9
                                                 - 1e-9 * (PERIOD - 0.6e-9))
@@ -70,28 +59,33 @@ def test_parameters_tables_and_units():
     assert set(values) == set(model.NAMES)
 
 
-def test_parameters_apart_charge_from_a_lead():
-    lead_charge = 100e-6 * 2e-9 - 1.5e-15
-    values = model.parameters(blocks(q_up_lead=flat(lead_charge), q_dn_lead=flat(-lead_charge)),
-                              2e-9, 0.6e-9, 0.6e-9)
-    assert values["Q_APART_UP_MID"] == pytest.approx(-1.5e-15 / (1 - np.exp(-2 / 0.4)), abs=1e-21)
-    assert values["Q_APART_DN_MID"] == pytest.approx(+1.5e-15 / (1 - np.exp(-2 / 0.3)), abs=1e-21)
+def test_parameters_lead_charges():
+    lead = model.LEADS[2]
+    up = [flat(0.0) for _ in model.LEADS]
+    dn = [flat(0.0) for _ in model.LEADS]
+    up[2] = flat(100e-6 * lead - 1.5e-15)
+    dn[2] = flat(-100e-6 * lead + 2.5e-15)
+    values = model.parameters(blocks(q_up=up, q_dn=dn), 0.6e-9, 0.6e-9)
+    assert values["Q_UP_3_MID"] == pytest.approx(-1.5e-15, abs=1e-21)
+    assert values["Q_DN_3_MID"] == pytest.approx(+2.5e-15, abs=1e-21)
+    assert values["Q_UP_3_LOW"] == pytest.approx(100e-6 * lead - 1.5e-15 - 110e-6 * (0.6e-9 + lead)
+                                                 + 95e-6 * 0.6e-9 - 1e-9 * (PERIOD - 0.6e-9 - lead))
 
 
 @pytest.mark.parametrize("changes", [{"i_up": [100e-6, 100e-6]}, {"q0": [0.0] * 4},
                                      {"i_dn": [100e-6, 0.0, 100e-6]},
-                                     {"settle_up": [0.4e-9, -0.1e-9, 0.4e-9]},
-                                     {"q_up_lead": [0.0, float("nan"), 0.0]}])
+                                     {"q_up": [flat(0.0)] * (len(model.LEADS) - 1)},
+                                     {"q_dn": [flat(0.0)] * (len(model.LEADS) - 1) + [[0.0, float("nan"), 0.0]]}])
 def test_parameters_reject_short_or_bad_tables(changes):
     with pytest.raises(MeasureError):
-        model.parameters(blocks(**changes), 2e-9, 0.6e-9, 0.6e-9)
+        model.parameters(blocks(**changes), 0.6e-9, 0.6e-9)
 
 
 def test_parameters_need_every_block_figure():
     figures = blocks()
-    del figures["settle_dn"]
+    del figures["q_dn"]
     with pytest.raises(MeasureError):
-        model.parameters(figures, 2e-9, 0.6e-9, 0.6e-9)
+        model.parameters(figures, 0.6e-9, 0.6e-9)
 
 
 # agreement
@@ -128,18 +122,17 @@ def test_agreement_rejects_bad_inputs():
 
 # the model itself
 
-LEAD = 2e-9
 CURRENTS = blocks(leak=flat(0.0))
 LINEAR = blocks(leak=flat(0.0),
-                q_up_lead=[q + i * LEAD for q, i in zip(CURRENTS["q0"], CURRENTS["i_up"])],
-                q_dn_lead=[q - i * LEAD for q, i in zip(CURRENTS["q0"], CURRENTS["i_dn"])])
-VALUES = model.parameters(LINEAR, LEAD, 0.6e-9, 0.5e-9)
+                q_up=[[q + i * lead for q, i in zip(CURRENTS["q0"], CURRENTS["i_up"])] for lead in model.LEADS],
+                q_dn=[[q - i * lead for q, i in zip(CURRENTS["q0"], CURRENTS["i_dn"])] for lead in model.LEADS])
+VALUES = model.parameters(LINEAR, 0.6e-9, 0.5e-9)
 
 
-def test_linear_blocks_give_no_apart_charge():
+def test_linear_blocks_give_one_injected_charge_at_every_lead():
     for point in model.POINTS:
-        assert VALUES[f"Q_APART_UP_{point}"] == pytest.approx(VALUES[f"Q_INJ_{point}"], abs=1e-21)
-        assert VALUES[f"Q_APART_DN_{point}"] == pytest.approx(VALUES[f"Q_INJ_{point}"], abs=1e-21)
+        for name in model.LEADING:
+            assert VALUES[f"{name}_{point}"] == pytest.approx(VALUES[f"Q_INJ_{point}"], abs=1e-21)
 
 
 @pytest.fixture(scope="module")
@@ -171,12 +164,16 @@ def test_model_mismatch_term(tmp_path):
     assert charges[1] - charges[0] == pytest.approx(99e-6 * 1e-9, rel=1e-6)
 
 
-def test_model_moves_to_the_apart_charge_as_a_source_leads(tmp_path):
-    values = dict(VALUES, Q_APART_UP_MID=VALUES["Q_INJ_MID"] - 2e-15, T_SETTLE_UP_MID=0.4,
-                  Q_APART_DN_MID=VALUES["Q_INJ_MID"] + 3e-15, T_SETTLE_DN_MID=0.2)
-    zero, up, dn = model.Model(tmp_path, values).sweep(0.8, [0.0, 0.4e-9, -0.4e-9])
-    assert up - zero - 100e-6 * 0.4e-9 == pytest.approx(-2e-15 * (1 - np.exp(-1)), abs=1e-20)
-    assert dn - zero + 100e-6 * 0.4e-9 == pytest.approx(3e-15 * (1 - np.exp(-2)), abs=1e-20)
+def test_model_interpolates_the_injected_charge_between_leads(tmp_path):
+    q = VALUES["Q_INJ_MID"]
+    values = dict(VALUES, Q_UP_1_MID=q - 1e-15, Q_UP_2_MID=q - 2e-15, Q_UP_3_MID=q - 3e-15,
+                  Q_UP_4_MID=q - 4e-15, Q_DN_1_MID=q + 1e-15, Q_DN_2_MID=q + 3e-15)
+    phases = [0.0, 0.05e-9, 0.2e-9, 2.25e-9, 4e-9, -0.05e-9, -0.1e-9, -0.2e-9]
+    charges = model.Model(tmp_path, values).sweep(0.8, phases)
+    excess = charges - charges[0] - np.where(np.array(phases) > 0, 100e-6, 100e-6) * np.array(phases)
+    step = (0.2 - 0.1) / (0.35 - 0.1)
+    assert excess[1:5] == pytest.approx([-0.5e-15, -(1 + step) * 1e-15, -3.5e-15, -4e-15], abs=1e-20)
+    assert excess[5:] == pytest.approx([0.5e-15, 1e-15, (1 + 2 * step) * 1e-15], abs=1e-20)
 
 
 def test_model_leaks_while_both_sources_are_off(tmp_path):
@@ -193,7 +190,7 @@ def test_model_rejects_a_phase_outside_the_cycle(compiled):
 
 def test_model_needs_every_parameter(tmp_path):
     values = dict(VALUES)
-    del values["T_SETTLE_DN_HIGH"]
+    del values["Q_DN_4_HIGH"]
     with pytest.raises(MeasureError):
         model.Model(tmp_path, values)
 
@@ -224,30 +221,3 @@ def test_deck_sets_output_and_corner_files():
 def test_deck_fails_on_a_parameter_it_lacks():
     with pytest.raises(MeasureError):
         modelbench.deck("zerophase.sp", "h", "n", {"vdd": 1.8})
-
-
-def lone_pulse(tau, level=100e-6, on=1e-9, start=-4e-6):
-    time = np.arange(0, 6e-9, 1e-12)
-    current = np.where(time < on, 0.0, level + start * np.exp(-(time - on) / tau))
-    return time, current
-
-
-@pytest.mark.parametrize("tau", [0.15e-9, 0.35e-9, 0.5e-9])
-def test_settling_time_of_an_exponential(tau):
-    time, current = lone_pulse(tau)
-    found = modelbench.settling_time(time, current, 0.0, 5e-9, 100e-6, 0.6e-9)
-    assert found == pytest.approx(tau, rel=0.02)
-
-
-def test_settling_time_of_an_overshoot_and_of_a_sinking_source():
-    time, current = lone_pulse(0.3e-9, start=+8e-6)
-    assert modelbench.settling_time(time, current, 0.0, 5e-9, 100e-6, 0.6e-9) == pytest.approx(0.3e-9, rel=0.02)
-    assert modelbench.settling_time(time, -(-current), 0.0, 5e-9, 100e-6, 0.6e-9) == pytest.approx(0.3e-9, rel=0.02)
-
-
-def test_settling_time_fails_without_a_turn_on_or_room():
-    time, current = lone_pulse(0.3e-9)
-    with pytest.raises(MeasureError):
-        modelbench.settling_time(time, -current, 0.0, 5e-9, 100e-6, 0.6e-9)
-    with pytest.raises(MeasureError):
-        modelbench.settling_time(time, current, 0.0, 2.5e-9, 100e-6, 0.6e-9)

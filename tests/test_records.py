@@ -100,7 +100,8 @@ def ideal(**changes):
     values = {name: 0.0 for name in model.NAMES}
     for point in model.POINTS:
         values[f"I_UP_{point}"] = values[f"I_DN_{point}"] = 100e-6
-        values[f"T_SETTLE_UP_{point}"] = values[f"T_SETTLE_DN_{point}"] = 0.4
+    for k, lead in enumerate(model.LEADS, 1):
+        values[f"LEAD_{k}"] = lead * 1e9
     values.update(T_OV_UP=0.6, T_OV_DN=0.6)
     values.update(changes)
     return values
@@ -115,7 +116,7 @@ def test_ideal_pump_locks_at_zero_with_no_spur(tmp_path):
 
 def test_offset_charge_locks_at_its_phase(tmp_path):
     # 2 fC of injected charge at every output is undone by a 20 ps DN lead
-    values = ideal(**{f"{name}_{point}": 2e-15 for name in ("Q_INJ", "Q_APART_UP", "Q_APART_DN")
+    values = ideal(**{f"{name}_{point}": 2e-15 for name in ("Q_INJ",) + model.LEADING
                       for point in model.POINTS})
     spur, phase = records.locked_spur(values, tmp_path)
     assert phase == pytest.approx(-20e-12, abs=0.05e-12)
