@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff layout stimulus clean records linearity spur model-parameters spur-samples
+.PHONY: sim test pytest signoff layout stimulus clean records linearity spur model-parameters
 
 sim: layout
 	signoff sim signoff/padtrac.toml lock --corner tt
@@ -22,23 +22,32 @@ layout:
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RECORDS := build/records
 SIMS := build/signoff/padtrac.sim
+GDS := build/gds/padtrac_core.gds
+
+PARAMETERS := $(CORNERS:%=$(RECORDS)/parameters/%.json)
+SAMPLES := $(foreach bench,mismatch overlap leakage,$(CORNERS:%=$(RECORDS)/$(bench)_%))
 
 records: linearity spur
 
-linearity: model-parameters
+linearity: $(PARAMETERS)
 	$(PYTHON) -m padtrac.records linearity $(RECORDS)/parameters
 
-spur: model-parameters spur-samples
+spur: $(PARAMETERS) $(SAMPLES)
 	$(PYTHON) -m padtrac.records spur $(RECORDS)/parameters $(RECORDS)
 
-model-parameters: layout
+# the block runs behind the records, kept until make clean or make model-parameters
+model-parameters:
+	rm -rf $(RECORDS)/parameters
+	$(MAKE) $(PARAMETERS)
+
+$(PARAMETERS) &: $(GDS)
 	mkdir -p $(RECORDS)/parameters
 	signoff sim signoff/padtrac.toml model
 	for corner in $(CORNERS); do \
 	    cp $(SIMS).model/spec/model/$$corner/parameters.json $(RECORDS)/parameters/$$corner.json || exit 1; \
 	done
 
-spur-samples: layout
+$(SAMPLES) &: $(GDS)
 	mkdir -p $(RECORDS)
 	for bench in mismatch overlap; do \
 	    signoff sim signoff/padtrac.toml $$bench --samples 30 || exit 1; \
@@ -52,6 +61,9 @@ spur-samples: layout
 	    rm -rf $(RECORDS)/leakage_$$corner; mkdir -p $(RECORDS)/leakage_$$corner; \
 	    cp -r $(SIMS).leakage/spec/leakage/$${corner}_* $(RECORDS)/leakage_$$corner || exit 1; \
 	done
+
+$(GDS):
+	$(MAKE) layout
 
 stimulus:
 	$(PYTHON) -m padtrac.stimulus

@@ -929,3 +929,37 @@ in the deck itself, and reads the same figures in both views (1.87 % at tt on
 the schematic, 1.75 % on the extraction of the core as drawn then). The other
 benches probe only the core's own nets.
 
+Model against the short transistor sweep
+----------------------------------------
+
+The model bench compares the model with its own transistor sweep at 0, 20 ps,
+200 ps, 1 ns and 5 ns of both signs at each output voltage, against an
+allowance of 5 % of the transistor charge or 1 fC. Three forms of the model
+were run with ``signoff sim`` on the extracted core:
+
+===  =============================================================  ==========================================
+Run  Model                                                          Worst over the allowance
+===  =============================================================  ==========================================
+1    held-on currents, t_ov, zero-phase charge and leakage, so      1.24 at tt (1.15 V, -200 ps)
+     the charge is a straight line through its zero-phase value
+2    as 1, with the charge moving to an apart value as              0.31 tt, 0.24 ff_cold, 0.19 ff_hot,
+     1 - exp(-lead / tau), tau from the settling of each            1.44 ss_cold, 1.77 ss_hot (1.15 V, 200 ps)
+     source's current after turn-on in a lone pulse
+3    as 1, with the injected charge tabulated at leads of 0.1,      0.16 tt, 0.44 ss_cold, 0.21 ss_hot,
+     0.35, 1.5 and 3 ns of either source from one nine-step run     0.15 ff_cold, 0.07 ff_hot
+===  =============================================================  ==========================================
+
+In run 1 the transistor charge leaves the straight line within the first few
+hundred picoseconds of lead, by -1.0 to -1.5 fC at -200 ps and -0.2 to
+-0.8 fC at +200 ps at tt, and is 0.9 to 2.8 fC below it at 1 ns. The
+current of a lone pulse shows two causes. The UP current rises from about
+85 uA after turn-on and the DN current falls back from about 108 uA, both
+within about half a nanosecond (tt, 0.8 V), and the zero-phase charge is not
+the sum of the charges of two separate turn-ons. Run 2 followed this at tt and
+at the fast corners. At ss_cold and ss_hot the excess at 1.15 V is +0.8 to
++1.0 fC at +200 ps but -0.8 fC at +1 ns, a bump that no single exponential
+follows, and the settling times taken from the lone pulses reached their
+bounds. Run 3 is kept. Its nine-step block run replaces the zero-phase runs
+of run 1 and the three-step run of run 2, and the transient runs of the bench
+take about a third more CPU time than in run 2.
+

@@ -88,8 +88,12 @@ First review
      - The net charge at zero phase error depends on the output voltage and on
        the pulse width through the X step.
      - model row
-     - The model takes its injected charge at each output voltage.
-     - model row, pending until the model is built.
+     - The model takes its injected charge at each output voltage, and at
+       each of four leads of either source, from block runs at the same
+       corner.
+     - model row at every corner (0.07 to 0.44 of the allowance in
+       ``signoff sim``, extracted core). See the design notes, Model against
+       the short transistor sweep.
    * - R9
      - Each charge step needs about five cycles for the dump node to settle,
        and the planted faults rerun rows at every corner.
