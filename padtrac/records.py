@@ -108,7 +108,7 @@ def write_linearity(phases, rows, curves, doc, command):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, (whole, near) = plt.subplots(1, 2, figsize=(8.5, 4.2), dpi=100)
+    figure, (whole, near) = plt.subplots(1, 2, figsize=(9, 4.2), dpi=80)
     for (corner, vout), charges in curves.items():
         slope = np.polyfit(phases, charges, 1)[0]
         style = {0.45: ":", 0.8: "-", 1.15: "--"}[vout]
@@ -292,7 +292,7 @@ def write_spur(rows, doc, command):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(8, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(8, 4), dpi=80)
     width = 0.16
     for k, case in enumerate(cases):
         axes.bar(np.arange(len(rows)) + (k - 2) * width, [row[case] for row in rows], width, label=case)
