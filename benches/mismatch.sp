@@ -24,12 +24,15 @@ vout pad 0 0.8
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 dc vout 0.45 1.15 0.07
 let iup = i(vmeter)
 alter vup dc=0
 alter vdn dc=$&vdd_level
 dc vout 0.45 1.15 0.07
 let idn = -i(vmeter)
+wrdata currents.dat dc1.iup idn
 
 * both sweeps must hold the window edges and the middle
 let points = length(v(pad))

@@ -15,7 +15,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, count=None):
+def read_wrdata(path, count=None, scale="time"):
     """Named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -32,8 +32,8 @@ def read_wrdata(path, count=None):
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, words) for number, words in lines if words]
     _, names = lines[0]
-    if names[0] != "time":
-        raise MeasureError(f"{path}: first column is {names[0]!r}, not time")
+    if names[0] != scale:
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not {scale}")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column names")
     if count is not None and len(names) != count:
@@ -55,7 +55,7 @@ def read_wrdata(path, count=None):
         number = lines[1 + int(np.argmax(~np.all(np.isfinite(data), axis=1)))][0]
         raise MeasureError(f"{path}:{number}: value not finite")
     if np.any(np.diff(data[:, 0]) < 0) or data[-1, 0] <= data[0, 0]:
-        raise MeasureError(f"{path}: time does not increase")
+        raise MeasureError(f"{path}: {scale} does not increase")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
