@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff layout stimulus clean
+.PHONY: sim test pytest signoff layout stimulus plots clean
 
 sim: layout
 	signoff sim signoff/padtrac.toml lock --corner tt
@@ -20,6 +20,10 @@ layout:
 
 stimulus:
 	$(PYTHON) -m padtrac.stimulus
+
+# not part of test: the runs take about 15 minutes
+plots: layout
+	$(PYTHON) -m padtrac.plots
 
 clean:
 	rm -rf build

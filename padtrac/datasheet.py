@@ -135,13 +135,17 @@ def load_config(path):
     return result, corners, cells
 
 
-def view(row, cells):
-    if row.name in MODEL_ROWS:
-        return "model against transistors"
+def transistor_view(cells):
     drawn = [name for name, cell in cells.items() if "layout" in cell]
     if not drawn:
         return "schematic"
     return f"{', '.join(drawn)} extracted, other blocks schematic"
+
+
+def view(row, cells):
+    if row.name in MODEL_ROWS:
+        return "model against transistors"
+    return transistor_view(cells)
 
 
 # values

@@ -1,0 +1,350 @@
+"""Datasheet plots from testbench runs of signoff sim."""
+
+import argparse
+import io
+import re
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+from PIL import Image
+
+from padtrac import datasheet, measure, revision, stimulus
+from padtrac.measure import MeasureError
+
+CONFIG = datasheet.CONFIG
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+VOUTS = (0.45, 0.8, 1.15)
+SAMPLES = 30
+NEAR_PHASE = 0.2e-9
+RUNS = Path("build/plots")
+DOC = Path("doc")
+
+SIZE = (8, 5)
+DPI = 100
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
+           "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
+
+
+def output(name):
+    return DOC / f"plot_{name}.png"
+
+
+# simulations
+
+def simulate(bench, corner, folder, samples=None):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    try:
+        result = subprocess.run(command)
+    except OSError as error:
+        raise MeasureError(f"{command[0]} cannot run ({error})") from None
+    if result.returncode != 0:
+        raise MeasureError(f"{shlex.join(command)} exited with {result.returncode}")
+
+
+def run_folders(folder, bench, pattern):
+    """Run folders of one bench under a signoff sim output folder, each with its log."""
+    found = sorted((Path(folder) / "spec" / bench).glob(pattern))
+    for run in found:
+        if not (run / "run.log").is_file():
+            raise MeasureError(f"{run}: no run.log, the run did not finish")
+    return found
+
+
+# data
+
+def read_currents(path):
+    """Output voltage and the UP and DN currents of the mismatch bench's two sweeps."""
+    columns = measure.read_wrdata(path, count=3, scale="v-sweep")
+    vout, up, down = columns.values()
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasureError(f"{path}: a pump current is not positive")
+    return vout, up, down
+
+
+def printed_figure(log, name):
+    """The one value that a run printed as "name = value"."""
+    try:
+        text = Path(log).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{log}: cannot read ({error})") from None
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{log}: {len(found)} values of {name}, one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{log}: {name} = {found[0]!r} is not a number") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{log}: {name} is not finite")
+    return value
+
+
+def mean_3sigma(values):
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2:
+        raise MeasureError(f"{len(values)} samples, a spread needs two")
+    return float(values.mean() + 3 * values.std(ddof=1))
+
+
+def cycle_errors(ref_edges, div_edges, end):
+    """t_DIV - t_REF of each REF edge to its nearest DIV edge, REF edges near the end left out."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if len(ref_edges) < 2 or len(div_edges) < 1:
+        raise MeasureError(f"{len(ref_edges)} REF and {len(div_edges)} DIV edges found")
+    period = float(np.median(np.diff(ref_edges)))
+    ref_edges = ref_edges[ref_edges <= end - period / 2]
+
+    after = np.clip(np.searchsorted(div_edges, ref_edges), 0, len(div_edges) - 1)
+    before = np.clip(after - 1, 0, len(div_edges) - 1)
+    late = div_edges[after] - ref_edges
+    early = div_edges[before] - ref_edges
+    return ref_edges, np.where(np.abs(late) < np.abs(early), late, early)
+
+
+def lock_errors(path):
+    time, ref, div = measure.read_wrdata(path, count=3).values()
+    # the REF swing is rail to rail, so its middle is VDD/2 as in the lock row
+    level = (ref.max() + ref.min()) / 2
+    return cycle_errors(measure.rising_edges(time, ref, level),
+                        measure.rising_edges(time, div, level), time[-1])
+
+
+def charge_curve(path):
+    """Phase error and net charge of the last cycle of every step of the charge bench."""
+    time, current = measure.read_wrdata(path, count=2).values()
+    cycles = stimulus.schedule().last_cycles()
+    charges = measure.window_charges(time, current, [(cycle.start, cycle.stop) for cycle in cycles])
+    return np.array([cycle.phase for cycle in cycles]), charges
+
+
+# pictures
+
+def new_figure(note, rows=1, columns=1, **options):
+    figure = Figure(figsize=SIZE, dpi=DPI)
+    FigureCanvasAgg(figure)
+    axes = figure.subplots(rows, columns, squeeze=False, **options).ravel()
+    figure.text(0.005, 0.01, note, fontsize=7, color="dimgray")
+    return figure, axes
+
+
+def save(figure, path):
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+
+    # shrink a long footnote until it fits on its one line, measured after a draw
+    # because a text's extent lags a change of its size
+    note = figure.texts[0]
+    room = 0.98 * SIZE[0] * DPI
+    for _ in range(10):
+        figure.canvas.draw()
+        width = note.get_window_extent().width
+        if width <= room:
+            break
+        note.set_fontsize(note.get_fontsize() * 0.99 * room / width)
+
+    # a 256-colour palette keeps a line plot well under 100 kB
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI)
+    buffer.seek(0)
+    with Image.open(buffer) as image:
+        image.convert("RGB").quantize(colors=256).save(path, optimize=True)
+
+
+def currents_figure(curves, note):
+    figure, (up_axes, down_axes) = new_figure(note, 1, 2, sharey=True)
+    for corner, (vout, up, down) in curves.items():
+        colour = COLOURS.get(corner)
+        up_axes.plot(vout, up * 1e6, "-o", color=colour, markersize=3, label=corner)
+        down_axes.plot(vout, down * 1e6, "-o", color=colour, markersize=3, label=corner)
+    for axes, source in ((up_axes, "UP"), (down_axes, "DN")):
+        axes.set_xlabel("OUT voltage (V)")
+        axes.set_title(f"{source} current, no mismatch")
+        axes.grid(True, alpha=0.3)
+    up_axes.set_ylabel("pump current (uA)")
+    down_axes.legend(fontsize=8)
+    return figure
+
+
+def mismatch_figure(values, limit, note):
+    figure, (axes,) = new_figure(note)
+    spread = mean_3sigma(values)
+    axes.hist(values, bins=np.arange(0, max(limit, spread) + 0.5, 0.25), color="tab:blue",
+              edgecolor="white", label=f"{len(values)} samples")
+    axes.axvline(spread, color="black", linestyle="--", label=f"mean + 3 sigma, {spread:.2f} %")
+    axes.axvline(limit, color="tab:red", label=f"limit, {limit:g} %")
+    axes.set_xlabel("UP/DN mismatch, worst over OUT at 0.45 to 1.15 V (%)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"UP/DN current mismatch of {len(values)} fixed-seed mismatch samples")
+    axes.legend(fontsize=8)
+    return figure
+
+
+def lock_figure(times, errors, limit, note, count=measure.LOCK_EDGES):
+    figure, (whole, near) = new_figure(note, 2, 1, sharex=True)
+    last = float(np.mean(np.abs(errors[-count:])))
+    whole.plot(times * 1e6, errors * 1e9, ".-", color="black", markersize=2, linewidth=0.6)
+    whole.set_ylabel("phase error (ns)")
+    whole.set_title("Closed-loop lock with the VCO model, t_DIV - t_REF of each reference cycle")
+
+    near.axhspan(-limit * 1e12, limit * 1e12, color="tab:green", alpha=0.2,
+                 label=f"lock row limit, {limit * 1e12:g} ps")
+    near.plot(times * 1e6, errors * 1e12, ".-", color="black", markersize=2, linewidth=0.6)
+    near.plot(times[-count:] * 1e6, errors[-count:] * 1e12, ".", color="tab:red", markersize=4,
+              label=f"last {count} cycles, mean magnitude {last * 1e12:.1f} ps")
+    near.set_ylim(-2 * limit * 1e12, 2 * limit * 1e12)
+    near.set_xlabel("time (us)")
+    near.set_ylabel("phase error (ps)")
+    near.legend(fontsize=8, loc="lower right")
+    for axes in (whole, near):
+        axes.grid(True, alpha=0.3)
+    return figure
+
+
+def charge_figure(curves, note, extra=()):
+    """Net charge per cycle against phase error, one curve for each output voltage.
+
+    extra holds (label, phases, charges) series drawn over the measured ones on both
+    panels, such as a model's prediction.
+    """
+    figure, (near, full) = new_figure(note, 1, 2)
+    series = [(label, phases, charges, {"marker": "o", "markersize": 3})
+              for label, (phases, charges) in curves.items()]
+    series += [(label, phases, charges, {"linestyle": "--", "color": "black", "linewidth": 1})
+               for label, phases, charges in extra]
+
+    for label, phases, charges, style in series:
+        phases = np.asarray(phases, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+        order = np.argsort(phases)
+        close = np.abs(phases[order]) <= NEAR_PHASE
+        near.plot(phases[order][close] * 1e12, charges[order][close] * 1e15, label=label, **style)
+        full.plot(phases[order] * 1e9, charges[order] * 1e15, label=label, **style)
+
+    near.set_xlabel("phase error t_DIV - t_REF (ps)")
+    near.set_ylabel("net charge per cycle (fC)")
+    near.set_title(f"Steps within {NEAR_PHASE * 1e12:g} ps")
+    full.set_xlabel("phase error t_DIV - t_REF (ns)")
+    full.set_title("Whole sweep")
+    for axes in (near, full):
+        axes.axhline(0, color="gray", linewidth=0.5)
+        axes.axvline(0, color="gray", linewidth=0.5)
+        axes.grid(True, alpha=0.3)
+    near.legend(fontsize=8, loc="upper left")
+    return figure
+
+
+# plots
+
+def row_limit(rows, name):
+    row = next((row for row in rows if row.name == name), None)
+    if row is None or row.high is None:
+        raise MeasureError(f"{CONFIG}: no row {name} with a max")
+    return row.high
+
+
+def footnote(command, stamp, corners=None):
+    return f"make plots: {command}, {stamp}" + (f", {corners}" if corners else "")
+
+
+def one_run(folder, bench, pattern):
+    runs = run_folders(folder, bench, pattern)
+    if len(runs) != 1:
+        raise MeasureError(f"{folder}: {len(runs)} {bench} runs named {pattern}, one expected")
+    return runs[0]
+
+
+def plot_currents(simulate_first, rows, stamp):
+    curves = {}
+    for corner in CORNERS:
+        folder = RUNS / f"currents_{corner}"
+        if simulate_first:
+            simulate("mismatch", corner, folder, samples=0)
+        curves[corner] = read_currents(one_run(folder, "mismatch", corner) / "currents.dat")
+    command = f"signoff sim {CONFIG} mismatch --corner C --samples 0 (C each corner)"
+    return currents_figure(curves, footnote(command, stamp)), curves
+
+
+def plot_mismatch(simulate_first, rows, stamp):
+    folder = RUNS / "mismatch"
+    if simulate_first:
+        simulate("mismatch", "tt", folder, samples=SAMPLES)
+    runs = run_folders(folder, "mismatch", "tt_sample_*")
+    if len(runs) != SAMPLES:
+        raise MeasureError(f"{folder}: {len(runs)} samples, {SAMPLES} expected")
+    values = np.array([printed_figure(run / "run.log", "mismatch_pct") for run in runs])
+    command = f"signoff sim {CONFIG} mismatch --corner tt --samples {SAMPLES}"
+    note = footnote(command, stamp, "tt")
+    return mismatch_figure(values, row_limit(rows, "mismatch"), note), values
+
+
+def plot_lock(simulate_first, rows, stamp):
+    folder = RUNS / "lock"
+    if simulate_first:
+        simulate("lock", "tt", folder)
+    times, errors = lock_errors(one_run(folder, "lock", "tt") / "lock.dat")
+    command = f"signoff sim {CONFIG} lock --corner tt"
+    limit = row_limit(rows, "lock_tt") * 1e-12
+    return lock_figure(times, errors, limit, footnote(command, stamp, "tt")), (times, errors)
+
+
+def plot_charge(simulate_first, rows, stamp, extra=()):
+    folder = RUNS / "charge"
+    if simulate_first:
+        simulate("charge", "tt", folder)
+    curves = {}
+    for vout in VOUTS:
+        run = one_run(folder, "charge", f"tt_vout_{vout:g}")
+        curves[f"OUT at {vout:g} V"] = charge_curve(run / "charge.dat")
+    command = f"signoff sim {CONFIG} charge --corner tt"
+    return charge_figure(curves, footnote(command, stamp, "tt"), extra), curves
+
+
+MAKERS = {"currents": plot_currents, "mismatch": plot_mismatch, "lock": plot_lock, "charge": plot_charge}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m padtrac.plots")
+    parser.add_argument("plots", nargs="*", metavar="PLOT", help=f"of {', '.join(MAKERS)}, default all")
+    parser.add_argument("--reuse", action="store_true",
+                        help="draw from the runs already in build/plots, at the revision noted there")
+    arguments = parser.parse_args(argv)
+    unknown = [name for name in arguments.plots if name not in MAKERS]
+    if unknown:
+        parser.error(f"no plot {', '.join(unknown)}")
+
+    try:
+        rows, _, cells = datasheet.load_config(CONFIG)
+        view = datasheet.transistor_view(cells)
+        RUNS.mkdir(parents=True, exist_ok=True)
+        current = revision.describe(outputs=[output(name) for name in MAKERS])
+
+        for name in arguments.plots or list(MAKERS):
+            # a redraw must name the revision that its runs were made at
+            noted = RUNS / f"{name}.revision"
+            if arguments.reuse:
+                if not noted.is_file():
+                    raise MeasureError(f"{noted} missing, the runs must be made first")
+                made_at = noted.read_text().strip()
+            else:
+                noted.unlink(missing_ok=True)
+                made_at = current
+
+            figure, _ = MAKERS[name](not arguments.reuse, rows, f"revision {made_at}, {view}")
+            save(figure, output(name))
+            noted.write_text(made_at + "\n")
+            print(f"{output(name)}: {output(name).stat().st_size} bytes")
+    except (MeasureError, datasheet.DatasheetError, revision.RevisionError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
