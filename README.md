@@ -165,21 +165,33 @@ gates beside the gate drivers, so no logic check or logic fault applies.
 make layout  # draw the core into build/gds/padtrac_core.gds
 make sim     # closed-loop lock testbench at tt
 make test    # what CI runs: pytest, the layout, then signoff run on each configuration in signoff/
+make plots   # the datasheet plots in doc/, not run by CI
 ```
 
 They need ngspice, Magic, Netgen and KLayout, the SKY130 PDK under $PDK_ROOT,
-`signoff` on the path, and Python 3 with numpy and pytest (requirements.txt).
-`.ci/run` checks for the tools, installs the Python packages into a virtual
-environment under build/ and runs `make test`. `python3 -m padtrac.coupling
-build/extracted/padtrac_core.spice` prints the extracted couplings of the X
-nodes after `signoff extract signoff/core.toml padtrac_core`.
+`signoff` on the path, and Python 3 with numpy, pytest and matplotlib
+(requirements.txt). `.ci/run` checks for the tools, installs the Python
+packages into a virtual environment under build/ and runs `make test`. `make
+plots` needs the same environment (`make plots PYTHON=build/venv/bin/python`).
+`python3 -m padtrac.coupling build/extracted/padtrac_core.spice` prints the
+extracted couplings of the X nodes after `signoff extract signoff/core.toml
+padtrac_core`.
+
+After a whole `signoff run signoff/padtrac.toml`, `python3 -m
+padtrac.datasheet build/signoff/padtrac/spec/values.csv -o doc/electrical.rst`
+writes the electrical characteristics table of the datasheet. It has a line for
+each row and output voltage or other point, with the least and greatest value
+over the corners, the worst corner, the limits, the view and whether the row is
+met. Rows that have no value are printed as not measured. The view comes from
+signoff/padtrac.toml, because the netlist column of values.csv reads
+"schematic" whenever any block of a bench is one. No table is committed yet.
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level padtrac.spice |
 | layout/ | the Magic script that draws padtrac_core, and the script that renders its picture |
 | benches/ | ngspice testbenches, the pad load, the VCO model and the generated charge stimulus |
-| padtrac/ | measurement code (numpy), the charge stimulus generator and the coupling report |
+| padtrac/ | measurement code (numpy), the charge stimulus generator, the coupling report, and the datasheet's table and plots |
 | tests/ | pytest tests of the measurement code, their cases and the planted faults |
 | signoff/ | configurations, locked corners and limits, open items |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | design review, design notes, the layout picture and the datasheet plots |
