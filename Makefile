@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff layout stimulus clean records linearity spur model-parameters
+.PHONY: sim test pytest signoff layout stimulus plots clean records linearity spur model-parameters
 
 sim: layout
 	signoff sim signoff/padtrac.toml lock --corner tt
@@ -67,6 +67,10 @@ $(GDS):
 
 stimulus:
 	$(PYTHON) -m padtrac.stimulus
+
+# not part of test: the runs take about 15 minutes
+plots: layout
+	$(PYTHON) -m padtrac.plots
 
 clean:
 	rm -rf build
