@@ -25,7 +25,7 @@ SIMS := build/signoff/padtrac.sim
 GDS := build/gds/padtrac_core.gds
 
 PARAMETERS := $(CORNERS:%=$(RECORDS)/parameters/%.json)
-SAMPLES := $(foreach bench,mismatch overlap leakage,$(CORNERS:%=$(RECORDS)/$(bench)_%))
+SAMPLES := $(CORNERS:%=$(RECORDS)/mismatch_%) $(RECORDS)/overlap_tt $(CORNERS:%=$(RECORDS)/leakage_%)
 
 records: linearity spur
 
@@ -47,15 +47,17 @@ $(PARAMETERS) &: $(GDS)
 	    cp $(SIMS).model/spec/model/$$corner/parameters.json $(RECORDS)/parameters/$$corner.json || exit 1; \
 	done
 
+# signoff samples the overlap bench at tt alone, as its rows name no samples
 $(SAMPLES) &: $(GDS)
 	mkdir -p $(RECORDS)
-	for bench in mismatch overlap; do \
-	    signoff sim signoff/padtrac.toml $$bench --samples 30 || exit 1; \
-	    for corner in $(CORNERS); do \
-	        rm -rf $(RECORDS)/$${bench}_$$corner; mkdir -p $(RECORDS)/$${bench}_$$corner; \
-	        cp -r $(SIMS).$$bench/spec/$$bench/$${corner}_sample_* $(RECORDS)/$${bench}_$$corner || exit 1; \
-	    done; \
+	signoff sim signoff/padtrac.toml mismatch --samples 30
+	for corner in $(CORNERS); do \
+	    rm -rf $(RECORDS)/mismatch_$$corner; mkdir -p $(RECORDS)/mismatch_$$corner; \
+	    cp -r $(SIMS).mismatch/spec/mismatch/$${corner}_sample_* $(RECORDS)/mismatch_$$corner || exit 1; \
 	done
+	signoff sim signoff/padtrac.toml overlap --corner tt --samples 30
+	rm -rf $(RECORDS)/overlap_tt; mkdir -p $(RECORDS)/overlap_tt
+	cp -r $(SIMS).overlap/spec/overlap/tt_sample_* $(RECORDS)/overlap_tt
 	signoff sim signoff/padtrac.toml leakage
 	for corner in $(CORNERS); do \
 	    rm -rf $(RECORDS)/leakage_$$corner; mkdir -p $(RECORDS)/leakage_$$corner; \

@@ -202,11 +202,11 @@ def spur_cases(values, mismatch, skew, leak):
         ideal[f"I_DN_{point}"] = ideal[f"I_UP_{point}"]
     ideal["T_OV_DN"] = ideal["T_OV_UP"]
 
-    def skewed(base):
+    def skewed(base, sign=1):
         result = dict(base)
         middle = (base["T_OV_UP"] + base["T_OV_DN"]) / 2
-        result["T_OV_UP"] = middle + skew * 1e9 / 2
-        result["T_OV_DN"] = middle - skew * 1e9 / 2
+        result["T_OV_UP"] = middle + sign * skew * 1e9 / 2
+        result["T_OV_DN"] = middle - sign * skew * 1e9 / 2
         return result
 
     def leaky(base):
@@ -215,9 +215,9 @@ def spur_cases(values, mismatch, skew, leak):
             result[f"I_LEAK_{point}"] = leak
         return result
 
-    worst = leaky(skewed(dict(values, MISMATCH=mismatch)))
     return {
-        "estimate": worst,
+        **{f"estimate {k}": leaky(skewed(dict(values, MISMATCH=m), sign))
+           for k, (m, sign) in enumerate((m, sign) for m in (mismatch, -mismatch) for sign in (1, -1))},
         "mismatch alone": dict(ideal, MISMATCH=mismatch),
         "skew alone": skewed(ideal),
         "leakage alone": leaky(ideal),
@@ -257,7 +257,7 @@ def spur_record(parameters, samples, work):
     rows = []
     for corner, values in parameters.items():
         currents = logged(Path(samples) / f"mismatch_{corner}", ["iup_mid_ua", "idn_mid_ua"])
-        skews = logged(Path(samples) / f"overlap_{corner}", ["width_skew_ps"])
+        skews = logged(Path(samples) / "overlap_tt", ["width_skew_ps"])
         leaks = logged(Path(samples) / f"leakage_{corner}", ["leak_signed_na"])
         mismatch = three_sigma([(run["iup_mid_ua"] - run["idn_mid_ua"])
                                 / ((run["iup_mid_ua"] + run["idn_mid_ua"]) / 2) for run in currents])
@@ -265,11 +265,15 @@ def spur_record(parameters, samples, work):
         leak = max((run["leak_signed_na"] for run in leaks), key=abs) * 1e-9
         row = {"corner": corner, "samples": len(currents), "skew_samples": len(skews),
                "mismatch_pct": mismatch * 100, "skew_ps": skew * 1e12, "leak_na": leak * 1e9}
+        row["estimate"] = -np.inf
         for name, case in spur_cases(values, mismatch, skew, leak).items():
-            folder = Path(work) / f"spur_{corner}_{name.split()[0]}"
-            row[name], phase = locked_spur(case, folder)
-            if name == "estimate":
-                row["lock_phase_ps"] = phase * 1e12
+            folder = Path(work) / f"spur_{corner}_{name.replace(' ', '_')}"
+            spur, phase = locked_spur(case, folder)
+            if name.startswith("estimate"):
+                if spur > row["estimate"]:
+                    row["estimate"], row["lock_phase_ps"] = spur, phase * 1e12
+            else:
+                row[name] = spur
         rows.append(row)
     return rows
 
@@ -280,7 +284,7 @@ def write_spur(rows, doc, command):
              "", ".. list-table:: Reference spur at 9.5 GHz, 37.1 MHz offset, estimated from the model (dBc)",
              "   :header-rows: 1", "",
              "   * - Corner", "     - UP/DN mismatch at 0.8 V, 3 sigma (%)",
-             "     - UP/DN width skew, 3 sigma (ps)", "     - leakage at 125 C (nA)",
+             "     - UP/DN width skew, 3 sigma at tt (ps)", "     - leakage at 125 C (nA)",
              "     - phase error in lock (ps)"] + [f"     - {case}" for case in cases]
     for row in rows:
         lines += [f"   * - {row['corner']}", f"     - {row['mismatch_pct']:+.2f}",
@@ -293,12 +297,14 @@ def write_spur(rows, doc, command):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(8, 4), dpi=80)
     width = 0.16
+    floor = 10 * np.floor(min(row[case] for row in rows for case in cases) / 10) - 10
     for k, case in enumerate(cases):
-        axes.bar(np.arange(len(rows)) + (k - 2) * width, [row[case] for row in rows], width, label=case)
+        levels = np.array([row[case] for row in rows])
+        axes.bar(np.arange(len(rows)) + (k - 2) * width, levels - floor, width, bottom=floor, label=case)
     axes.set_xticks(np.arange(len(rows)), [row["corner"] for row in rows])
     axes.set_ylabel("sideband at 37.1 MHz offset (dBc)")
-    axes.set_ylim(min(row[case] for row in rows for case in cases) - 10, 0)
-    axes.legend(fontsize=7)
+    axes.set_ylim(floor, 10 * np.ceil(max(row["estimate"] for row in rows) / 10) + 10)
+    axes.legend(fontsize=7, ncol=3, loc="upper center")
     axes.grid(True, axis="y", lw=0.3)
     figure.text(0.01, 0.01, f"{command} at {revision(SPUR)}; estimate from the model, parameters from the "
                 "model bench, mismatch and skew from 30-sample runs, leakage at 125 C", fontsize=6)
@@ -333,7 +339,8 @@ def main(argv=None):
             rows = spur_record(parameters, arguments.samples, arguments.work)
             write_spur(rows, arguments.doc, command)
             for row in rows:
-                print(row)
+                print(" ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
+                               for key, value in row.items()))
     except (MeasureError, RevisionError, OSError) as error:
         print(f"records {arguments.command}: {error}", file=sys.stderr)
         return 1

@@ -132,3 +132,16 @@ def test_linearity_of_an_ideal_pump():
     assert records.linearity_verdicts({"least_gain_ua": 100, "slope_ua": 100, "q0_fc": 1.0}) == []
     assert records.linearity_verdicts({"least_gain_ua": -1, "slope_ua": 120, "q0_fc": -4.5}) == [
         "not monotonic", "slope", "zero-phase charge"]
+
+
+def test_spur_cases_take_both_signs_of_mismatch_and_skew():
+    values = ideal(Q_INJ_MID=1e-15)
+    cases = records.spur_cases(values, 0.02, 60e-12, -0.2e-9)
+    estimates = [case for name, case in cases.items() if name.startswith("estimate")]
+    assert sorted((case["MISMATCH"], round(case["T_OV_UP"] - case["T_OV_DN"], 6)) for case in estimates) == [
+        (-0.02, -0.06), (-0.02, 0.06), (0.02, -0.06), (0.02, 0.06)]
+    assert all(case["I_LEAK_LOW"] == -0.2e-9 and case["Q_INJ_MID"] == 1e-15 for case in estimates)
+    assert cases["mismatch alone"]["Q_INJ_MID"] == 0.0 and cases["mismatch alone"]["MISMATCH"] == 0.02
+    assert cases["skew alone"]["T_OV_UP"] - cases["skew alone"]["T_OV_DN"] == pytest.approx(0.06)
+    assert cases["leakage alone"]["I_LEAK_HIGH"] == -0.2e-9 and cases["leakage alone"]["MISMATCH"] == 0.0
+    assert cases["injected charge alone"]["I_LEAK_MID"] == 0.0 and cases["injected charge alone"]["Q_INJ_MID"] == 1e-15
