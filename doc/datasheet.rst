@@ -282,13 +282,19 @@ The reference spur is estimated from the model, not simulated on
 transistors. In lock the net charge of each cycle is zero, so the pump current
 is a short pulse pair whose fundamental at 37.1 MHz passes through the
 filter's impedance (C2 alone at that frequency, 0.19 ohm) and frequency
-modulates the VCO. The estimate takes the model parameters of each corner,
-the 3 sigma UP/DN mismatch at 0.8 V from a 30-sample mismatch run, the 3 sigma
-UP/DN width skew from a 30-sample overlap run, and the larger leakage at
-125 C, finds the locked phase error with the model, and converts the
+modulates the VCO. The estimate takes the model parameters of each corner, the
+3 sigma UP/DN mismatch at 0.8 V of the 30-sample mismatch run at that corner,
+the 3 sigma UP/DN width skew of a 30-sample overlap run at tt, and the larger
+leakage at 125 C. It finds the locked phase error with the model, converts the
 fundamental of the locked cycle's current into the sideband of a narrow-band
-FM carrier. ``make spur`` writes the table and the plot below, including each
-contribution alone.
+FM carrier, and keeps the worse of the four sign combinations of mismatch and
+skew. Each contribution alone is given beside it. ``make spur`` writes the
+table and the plot below.
+
+The width skew under mismatch dominates. Its spread comes from the starved
+reset path and is much wider than the nominal skew that the project's
+overlap_skew row holds within 5 ps, so in lock the phase error sits up to
+about 0.1 ns from zero on a part at 3 sigma.
 
 .. include:: spur.rst
 
