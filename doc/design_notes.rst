@@ -963,3 +963,18 @@ bounds. Run 3 is kept. Its nine-step block run replaces the zero-phase runs
 of run 1 and the three-step run of run 2, and the transient runs of the bench
 take about a third more CPU time than in run 2.
 
+Planted pump fault and the model bench
+--------------------------------------
+
+The planted fault ``dn_unit_drain_on_vcp`` puts the drain of the fourth DN
+unit on the VCP sink track, in the schematic and in the layout script. LVS of
+the faulty layout against the faulty schematic matches, so the slip reaches
+the extracted core. On that copy at tt the startup bench reads 75.24 uA on the
+DN test pin (100.0 uA without the fault), and the model bench reads I_DN of
+75.20, 75.24 and 75.27 uA at 0.45, 0.8 and 1.15 V and a zero-phase charge of
++12.2 fC at 0.8 V, with the model still within 0.18 of its allowance, so the
+fault moves the model's parameters and not its agreement. The bias bench reads
+each source through a replica of one unit, so its DN figure stays at
+100.35 uA with the fault. A miswired unit of the arrays is caught by the
+startup and mismatch rows, not by the bias_copies row.
+
