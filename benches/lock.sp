@@ -34,8 +34,8 @@ set wr_singlescale
 set wr_vecnames
 save v(ref) v(div) v(out) v(filter)
 option reltol=1e-4
-tran 20p 6u 0 500p
+tran 20p 5u 0 500p
 wrdata lock.dat v(ref) v(div)
-meas tran vctl_end avg v(filter) from=5u to=6u
+meas tran vctl_end avg v(filter) from=4u to=5u
 .endc
 .end

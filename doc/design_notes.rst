@@ -348,6 +348,21 @@ five corners, after 10 us, and 15.50 ps and 29.66 ps after 6 us (lock bench,
 schematic). The run now stops at 6 us, which takes 150 s of CPU at tt instead
 of 220 s.
 
+With the model bench added, the whole of CI took 10,973 CPU seconds (26 min
+28 s on 8 cores, extracted core) on a machine on which one charge run takes
+166 s of CPU alone, against 101 s on the machine of the earlier runs. Three
+cuts were taken from that run's own records. The charge bench held each phase
+step for five cycles. Taking its third cycle instead changes no figure of the
+15 runs by more than 0.10 uA of least gain, 0.07 uA of slope, 0.003 fC of
+zero-phase charge and 0.05 points of UP/DN balance, so it now holds each step
+for three. The lock bench's figure over the 32 cycles before 5 us differs from
+the one before 6 us by at most 0.10 ps at every corner (37.08 against
+37.04 ps at ff_hot), so it now stops at 5 us. The model bench holds each step
+of its two phase runs for two cycles after five, not ten, of warm-up, since
+in the charge runs the second and third cycles of a step differ by at most
+0.56 fC at 5 ns, against an allowance of 25 fC, and 0.20 fC within 0.2 ns,
+against 1 fC.
+
 PFD steering starve in 2 um fingers
 -----------------------------------
 

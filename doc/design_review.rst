@@ -96,7 +96,9 @@ First review
        the short transistor sweep.
    * - R9
      - Each charge step needs about five cycles for the dump node to settle,
-       and the planted faults rerun rows at every corner.
+       and the planted faults rerun rows at every corner. (With the final
+       circuit the third cycle of a step gives the same figures, and the
+       charge bench holds each step for three cycles.)
      - CI time
      - Faults aimed at short benches (the planted bias fault reruns the startup
        bench only).

@@ -19,8 +19,8 @@ from padtrac.measure import MeasureError
 
 ROOT = model.ROOT
 STEPS = (-5e-9, -1e-9, -0.2e-9, -20e-12, 0.0, 20e-12, 0.2e-9, 1e-9, 5e-9)
-CYCLES_PER_STEP = 3
-WARMUP_CYCLES = 10
+CYCLES_PER_STEP = 2
+WARMUP_CYCLES = 5
 LEAD_STEPS = tuple(sorted([-lead for lead in model.LEADS] + [0.0] + list(model.LEADS)))
 ZERO_SETTLED = 0.2e-15
 FIGURE = re.compile(r"^(\w+) = (\S+)$")

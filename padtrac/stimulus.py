@@ -9,7 +9,7 @@ PERIOD = 1.0 / FREQUENCY
 EDGE = 100e-12
 STEPS = (-5e-9, -2e-9, -1e-9, -0.5e-9, -0.2e-9, -0.1e-9, -50e-12, -20e-12, 0.0,
          20e-12, 50e-12, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9)
-CYCLES_PER_STEP = 5
+CYCLES_PER_STEP = 3
 WARMUP_CYCLES = 10
 FIRST_EDGE = 5e-9
 TAIL = 1e-9

@@ -38,8 +38,8 @@ def test_committed_include_is_current():
 
 def test_edge_count():
     sweep = len(stimulus.STEPS) * stimulus.CYCLES_PER_STEP
-    assert len(REF) == 2 + stimulus.WARMUP_CYCLES + sweep == 97
-    assert len(DIV) == 1 + stimulus.WARMUP_CYCLES + sweep == 96
+    assert len(REF) == 2 + stimulus.WARMUP_CYCLES + sweep == 63
+    assert len(DIV) == 1 + stimulus.WARMUP_CYCLES + sweep == 62
 
 
 def test_clearing_sequence():
@@ -58,7 +58,7 @@ def test_warmup_at_zero_phase():
 def test_steps_in_order():
     steps = [cycle.step for cycle in PLAN.cycles]
     assert steps == sorted(steps)
-    assert [steps.count(step) for step in range(17)] == [5] * 17
+    assert [steps.count(step) for step in range(17)] == [3] * 17
     assert [cycle.phase for cycle in PLAN.last_cycles()] == list(stimulus.STEPS)
     assert stimulus.STEPS == tuple(sorted(stimulus.STEPS))
     assert stimulus.STEPS[0] == -5e-9 and stimulus.STEPS[-1] == 5e-9
