@@ -9,8 +9,9 @@ Each finding is listed with its failing case, its severity, the fix that the
 design carries, and the bench or run that covers it.
 
 Row figures come from the CI run of revision 46cf8db (``.ci/run`` on a clean
-clone), in which padtrac_core is simulated from its extracted layout and the
-PFD, test mux and pad resistor from their schematics. Figures marked
+clone), and those of the model row from the CI run of revision a04e82b. In
+both, padtrac_core is simulated from its extracted layout and the PFD, test
+mux and pad resistor from their schematics. Figures marked
 schematic come from single runs of the named bench with ``signoff sim`` on the
 schematic of the same revision or of the revision the entry names, and the
 diagnostic runs are described in the design notes.
@@ -91,9 +92,9 @@ First review
      - The model takes its injected charge at each output voltage, and at
        each of four leads of either source, from block runs at the same
        corner.
-     - model row at every corner (0.07 to 0.44 of the allowance in
-       ``signoff sim``, extracted core). See the design notes, Model against
-       the short transistor sweep.
+     - model row at every corner (0.09 to 0.37 of the allowance, worst at
+       ss_cold, extracted core). See the design notes, Model against the
+       short transistor sweep.
    * - R9
      - Each charge step needs about five cycles for the dump node to settle,
        and the planted faults rerun rows at every corner. (With the final
