@@ -227,7 +227,7 @@ edge) as reals.
      - overlap bench on the assembled chip
    * - Q_INJ
      - charge beyond the source currents with the REF and DIV edges together
-     - zero-phase cycles of a nine-step phase run
+     - the zero-phase step of a nine-step phase run
    * - Q_UP_1 to Q_UP_4, Q_DN_1 to Q_DN_4
      - the same with UP or DN leading by 0.1, 0.35, 1.5 and 3 ns
      - the other eight steps of the same run
@@ -246,8 +246,10 @@ currents. The charge depends on the lead because each source's current
 settles for about half a nanosecond after turn-on (at tt and 0.8 V the UP
 current rises from about 85 uA and the DN current falls back from about
 108 uA), and because the net charge of the two turn-on edges differs when they
-coincide. At the slow corners the dependence is not monotonic, with a bump of
-about 1 fC near 0.2 ns, which a single exponential in the lead did not follow.
+coincide. At ss_cold and ss_hot and 1.15 V the dependence is not monotonic:
+the charge lies 0.8 to 1.0 fC above a straight line at a 0.2 ns UP lead and
+0.8 fC below it at 1 ns, which a single exponential in the lead did not
+follow (design notes, Model against the short transistor sweep).
 
 The model row runs the block runs at each corner, builds the parameters, runs
 its own transistor sweep (9 steps from -5 to 5 ns, 20 ps the smallest, at each
