@@ -1,10 +1,6 @@
 `timescale 1ns / 1fs
 
-// Phase sweep of the model at one output voltage: the last cycle of each
-// step is written as "charge phase_ps charge_C". Parameters come from the generated
-// model_parameters.svh, and plusargs give +vout=V, +steps=FILE (one phase in
-// ps a line) and +cycles=N. With +trace=FILE every change of the pump
-// current is written there as "time_ns current_A".
+// phase sweep of the model at one output voltage
 module padtrac_sweep;
 
     `include "model_parameters.svh"
@@ -44,7 +40,8 @@ module padtrac_sweep;
     logic have_last = 1'b0;
 
     // One reference cycle, from a falling REF edge to the next. The cycle
-    // before is read a quarter period in, ahead of any edge of this one.
+    // before is read a quarter period in, ahead of any edge of this one, and
+    // written as "charge phase_ps charge_C".
     task automatic cycle(input real phase_ns, input logic record);
         fork
             begin
@@ -62,6 +59,7 @@ module padtrac_sweep;
         join
     endtask
 
+    // +trace=FILE: each change of the pump current as "time_ns current_A"
     always @(i_pump) if (trace) $fdisplay(trace, "%.6f %.9e", $realtime, i_pump);
 
     initial begin

@@ -1,9 +1,4 @@
-"""Model bench: block runs give the model its parameters at one corner, then
-the model and a short transistor sweep are compared on net charge per cycle.
-
-Run by signoff as a command bench, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR and SIGNOFF_CORNER.
-"""
+"""Command bench of the model row, run by signoff at each corner."""
 
 import json
 import os

@@ -1,6 +1,4 @@
-"""Long records from the real-number model: the 1 ps linearity sweep and the
-reference-spur estimate. Both read the parameters that the model bench leaves
-in its run folders (parameters.json, one a corner)."""
+"""Long records from the real-number model, with the model bench's parameters."""
 
 import argparse
 import json
