@@ -133,8 +133,8 @@ def rising_edges(time, signal, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def phase_error(ref_edges, div_edges, end, count=LOCK_EDGES):
-    """Mean magnitude of t_DIV - t_REF, nearest DIV edge to each of the last REF edges, in s."""
+def cycle_errors(ref_edges, div_edges, end):
+    """t_DIV - t_REF of each REF edge to its nearest DIV edge, REF edges near the end left out."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     div_edges = np.asarray(div_edges, dtype=float)
     if len(ref_edges) < 2 or len(div_edges) < 1:
@@ -142,15 +142,20 @@ def phase_error(ref_edges, div_edges, end, count=LOCK_EDGES):
     # drop REF edges within half a period of the end, whose DIV edge may be cut off
     period = float(np.median(np.diff(ref_edges)))
     ref_edges = ref_edges[ref_edges <= end - period / 2]
-    if len(ref_edges) < count:
-        raise MeasureError(f"{len(ref_edges)} complete REF cycles found, {count} needed")
-    ref_edges = ref_edges[-count:]
 
     after = np.clip(np.searchsorted(div_edges, ref_edges), 0, len(div_edges) - 1)
     before = np.clip(after - 1, 0, len(div_edges) - 1)
-    offsets = np.where(np.abs(div_edges[after] - ref_edges) < np.abs(div_edges[before] - ref_edges),
-                       div_edges[after] - ref_edges, div_edges[before] - ref_edges)
-    return float(np.mean(np.abs(offsets)))
+    late = div_edges[after] - ref_edges
+    early = div_edges[before] - ref_edges
+    return ref_edges, np.where(np.abs(late) < np.abs(early), late, early)
+
+
+def phase_error(ref_edges, div_edges, end, count=LOCK_EDGES):
+    """Mean magnitude of t_DIV - t_REF, nearest DIV edge to each of the last REF edges, in s."""
+    _, errors = cycle_errors(ref_edges, div_edges, end)
+    if len(errors) < count:
+        raise MeasureError(f"{len(errors)} complete REF cycles found, {count} needed")
+    return float(np.mean(np.abs(errors[-count:])))
 
 
 def _steps(phases, charges, least):

@@ -93,27 +93,11 @@ def mean_3sigma(values):
     return float(values.mean() + 3 * values.std(ddof=1))
 
 
-def cycle_errors(ref_edges, div_edges, end):
-    """t_DIV - t_REF of each REF edge to its nearest DIV edge, REF edges near the end left out."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
-    if len(ref_edges) < 2 or len(div_edges) < 1:
-        raise MeasureError(f"{len(ref_edges)} REF and {len(div_edges)} DIV edges found")
-    period = float(np.median(np.diff(ref_edges)))
-    ref_edges = ref_edges[ref_edges <= end - period / 2]
-
-    after = np.clip(np.searchsorted(div_edges, ref_edges), 0, len(div_edges) - 1)
-    before = np.clip(after - 1, 0, len(div_edges) - 1)
-    late = div_edges[after] - ref_edges
-    early = div_edges[before] - ref_edges
-    return ref_edges, np.where(np.abs(late) < np.abs(early), late, early)
-
-
 def lock_errors(path):
     time, ref, div = measure.read_wrdata(path, count=3).values()
     # the REF swing is rail to rail, so its middle is VDD/2 as in the lock row
     level = (ref.max() + ref.min()) / 2
-    return cycle_errors(measure.rising_edges(time, ref, level),
+    return measure.cycle_errors(measure.rising_edges(time, ref, level),
                         measure.rising_edges(time, div, level), time[-1])
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from padtrac import plots, stimulus
+from padtrac import measure, plots, stimulus
 from padtrac.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -58,7 +58,7 @@ def test_mean_3sigma_uses_sample_sigma():
 def test_cycle_errors_nearest_edge_and_sign():
     ref = 1e-9 + np.arange(10) * PERIOD
     offsets = np.array([3e-9, -2e-9, 40e-12, -25e-12, 10e-12, -5e-12, 2e-12, 0, -1e-12, 1e-12])
-    times, errors = plots.cycle_errors(ref, ref + offsets, end=ref[-1] + PERIOD)
+    times, errors = measure.cycle_errors(ref, ref + offsets, end=ref[-1] + PERIOD)
     assert times == pytest.approx(ref)
     assert errors == pytest.approx(offsets, abs=1e-18)
 
@@ -67,20 +67,20 @@ def test_cycle_errors_skip_divider_cycle():
     # a divider edge missing after the third reference edge is read against its neighbours
     ref = np.arange(8) * PERIOD
     div = np.delete(ref + 15e-12, 3)
-    _, errors = plots.cycle_errors(ref, div, end=ref[-1] + PERIOD)
+    _, errors = measure.cycle_errors(ref, div, end=ref[-1] + PERIOD)
     assert errors[3] == pytest.approx(15e-12 - PERIOD)
     assert np.delete(errors, 3) == pytest.approx(15e-12, abs=1e-18)
 
 
 def test_cycle_errors_leave_out_cut_cycle():
     ref = np.arange(8) * PERIOD
-    times, _ = plots.cycle_errors(ref, ref, end=ref[-1] + 0.3 * PERIOD)
+    times, _ = measure.cycle_errors(ref, ref, end=ref[-1] + 0.3 * PERIOD)
     assert len(times) == 7
 
 
 def test_cycle_errors_without_edges_fail():
     with pytest.raises(MeasureError):
-        plots.cycle_errors([0.0], [0.0], end=PERIOD)
+        measure.cycle_errors([0.0], [0.0], end=PERIOD)
 
 
 # charge
