@@ -1,6 +1,7 @@
 """Figures of the charge and lock testbenches from ngspice wrdata files."""
 
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -57,6 +58,22 @@ def read_wrdata(path, count=None, scale="time"):
     if np.any(np.diff(data[:, 0]) < 0) or data[-1, 0] <= data[0, 0]:
         raise MeasureError(f"{path}: {scale} does not increase")
     return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def printed_figures(text, names, source):
+    """The value that a run printed once as "name = value" for each of names."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(values) != 1:
+            raise MeasureError(f"{source}: {len(values)} values of {name}, one expected")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise MeasureError(f"{source}: {name} = {values[0]!r} is not a number") from None
+        if not np.isfinite(found[name]):
+            raise MeasureError(f"{source}: {name} is not finite")
+    return found
 
 
 def window_charges(time, current, windows):

@@ -18,7 +18,6 @@ CYCLES_PER_STEP = 2
 WARMUP_CYCLES = 5
 LEAD_STEPS = tuple(sorted([-lead for lead in model.LEADS] + [0.0] + list(model.LEADS)))
 ZERO_SETTLED = 0.2e-15
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def deck(bench, header, netlist, params=None):
@@ -39,25 +38,6 @@ def deck(bench, header, netlist, params=None):
     return "\n".join(text) + "\n"
 
 
-def figures(log, names):
-    """The named figures that a deck printed as 'name = value'."""
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"unparsed figure line {line.strip()!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"not printed: {', '.join(missing)}")
-    bad = [name for name, value in found.items() if not np.isfinite(value)]
-    if bad:
-        raise MeasureError(f"not finite: {', '.join(bad)}")
-    return found
-
-
 class Corner:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
@@ -76,10 +56,7 @@ class Corner:
         (folder / "run.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise MeasureError(f"{name}: ngspice exit {result.returncode}, see {folder / 'run.log'}")
-        try:
-            return folder, figures(result.stdout, names)
-        except MeasureError as error:
-            raise MeasureError(f"{name}: {error}") from None
+        return folder, measure.printed_figures(result.stdout, names, name)
 
 
 def leads(corner, vout):

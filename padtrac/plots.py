@@ -2,7 +2,6 @@
 
 import argparse
 import io
-import re
 import shlex
 import subprocess
 import sys
@@ -74,16 +73,7 @@ def printed_figure(log, name):
         text = Path(log).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{log}: cannot read ({error})") from None
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise MeasureError(f"{log}: {len(found)} values of {name}, one expected")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"{log}: {name} = {found[0]!r} is not a number") from None
-    if not np.isfinite(value):
-        raise MeasureError(f"{log}: {name} is not finite")
-    return value
+    return measure.printed_figures(text, [name], log)[name]
 
 
 def mean_3sigma(values):
@@ -98,7 +88,7 @@ def lock_errors(path):
     # the REF swing is rail to rail, so its middle is VDD/2 as in the lock row
     level = (ref.max() + ref.min()) / 2
     return measure.cycle_errors(measure.rising_edges(time, ref, level),
-                        measure.rising_edges(time, div, level), time[-1])
+                                measure.rising_edges(time, div, level), time[-1])
 
 
 def charge_curve(path):

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -228,18 +227,7 @@ def logged(folder, names):
     runs = sorted(Path(folder).glob("*/run.log"))
     if not runs:
         raise MeasureError(f"{folder}: no run logs")
-    found = []
-    for log in runs:
-        figures = {}
-        for line in log.read_text().splitlines():
-            match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
-            if match and match.group(1) in names:
-                figures[match.group(1)] = float(match.group(2))
-        missing = [name for name in names if name not in figures]
-        if missing:
-            raise MeasureError(f"{log}: {', '.join(missing)} not printed")
-        found.append(figures)
-    return found
+    return [measure.printed_figures(log.read_text(), names, log) for log in runs]
 
 
 def three_sigma(values):

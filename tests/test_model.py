@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from padtrac import model, modelbench, stimulus
+from padtrac import measure, model, modelbench, stimulus
 from padtrac.measure import MeasureError
 
 FEMTO = 1e-15
@@ -199,7 +199,7 @@ def test_model_needs_every_parameter(tmp_path):
 
 def test_figures_read_printed_lines():
     log = "Circuit: x\ni_up_low_ua = 1.002e+02\n tov_up_ns = 6.1e-01 \nother = 3\n"
-    assert modelbench.figures(log, ["i_up_low_ua", "tov_up_ns"]) == {
+    assert measure.printed_figures(log, ["i_up_low_ua", "tov_up_ns"], "run") == {
         "i_up_low_ua": pytest.approx(100.2), "tov_up_ns": pytest.approx(0.61)}
 
 
@@ -207,7 +207,7 @@ def test_figures_read_printed_lines():
                                  "i_up_low_ua = 1.0\ntov_up_ns = nan\n"])
 def test_figures_fail_when_missing_or_garbled(log):
     with pytest.raises(MeasureError):
-        modelbench.figures(log, ["i_up_low_ua", "tov_up_ns"])
+        measure.printed_figures(log, ["i_up_low_ua", "tov_up_ns"], "run")
 
 
 def test_deck_sets_output_and_corner_files():
