@@ -149,7 +149,7 @@ class Model:
                     raise MeasureError(f"model sweep: unparsed line {line!r}")
                 try:
                     rows.append([float(words[1]) * 1e-12, float(words[2])])
-                except (ValueError, IndexError):
+                except ValueError:
                     raise MeasureError(f"model sweep: unparsed line {line!r}") from None
         rows = np.array(rows).reshape(-1, 2)
         if len(rows) != len(phases) or not np.allclose(rows[:, 0], phases, rtol=0, atol=1e-15):

@@ -59,19 +59,24 @@ class Corner:
         return folder, measure.printed_figures(result.stdout, names, name)
 
 
+def phase_run(corner, name, steps, vout):
+    """Net charge of every cycle of a phase run on the assembled chip."""
+    plan = stimulus.schedule(steps, CYCLES_PER_STEP, WARMUP_CYCLES)
+    folder, _ = corner.simulate(name, "model_sweep.sp", {"vout": vout},
+                                extra={"model_stimulus.inc": stimulus.render(plan)})
+    time, current = measure.read_wrdata(folder / "model_sweep.dat", count=2).values()
+    return plan.cycles, measure.window_charges(time, current, [(cycle.start, cycle.stop) for cycle in plan.cycles])
+
+
 def leads(corner, vout):
     """Net charge per cycle at zero phase error and with UP or DN leading by
     each of the model's leads, from one run."""
-    plan = stimulus.schedule(LEAD_STEPS, CYCLES_PER_STEP, WARMUP_CYCLES)
-    folder, _ = corner.simulate(f"leads_{vout:g}", "model_sweep.sp", {"vout": vout},
-                                extra={"model_stimulus.inc": stimulus.render(plan)})
-    time, current = measure.read_wrdata(folder / "model_sweep.dat", count=2).values()
-    charges = measure.window_charges(time, current, [(cycle.start, cycle.stop) for cycle in plan.cycles])
-    zero = [charge for cycle, charge in zip(plan.cycles, charges) if cycle.phase == 0.0]
+    cycles, charges = phase_run(corner, f"leads_{vout:g}", LEAD_STEPS, vout)
+    zero = [charge for cycle, charge in zip(cycles, charges) if cycle.phase == 0.0]
     if abs(zero[-1] - zero[-2]) > ZERO_SETTLED:
         raise MeasureError(f"leads_{vout:g}: the charge at zero phase error has not settled "
                            f"({(zero[-1] - zero[-2]) * 1e15:+.3f} fC in a cycle)")
-    return {cycle.phase: charge for cycle, charge in zip(plan.cycles, charges)}
+    return {cycle.phase: charge for cycle, charge in zip(cycles, charges)}
 
 
 def block_figures(corner):
@@ -98,12 +103,10 @@ def block_figures(corner):
 
 
 def transistor_sweep(corner, vout):
-    plan = stimulus.schedule(STEPS, CYCLES_PER_STEP, WARMUP_CYCLES)
-    folder, _ = corner.simulate(f"sweep_{vout:g}", "model_sweep.sp", {"vout": vout},
-                                extra={"model_stimulus.inc": stimulus.render(plan)})
-    time, current = measure.read_wrdata(folder / "model_sweep.dat", count=2).values()
-    cycles = plan.last_cycles()
-    return measure.window_charges(time, current, [(cycle.start, cycle.stop) for cycle in cycles])
+    """Net charge of the last cycle of each of STEPS."""
+    cycles, charges = phase_run(corner, f"sweep_{vout:g}", STEPS, vout)
+    last = {cycle.step: charge for cycle, charge in zip(cycles, charges)}
+    return np.array([last[step] for step in range(len(STEPS))])
 
 
 def report(blocks, values, q_transistor, q_model):

@@ -23,8 +23,6 @@ C1 = 345e-9
 C2 = 23e-9
 C_PAD = 2e-12
 K_VCO = 930e6
-F_VCO = 9.5e9
-DIVIDER = 256
 F_REF = stimulus.FREQUENCY
 
 # limits of the charge rows
@@ -182,7 +180,7 @@ def locked_spur(values, folder):
     runner.sweep(LOCK_VOUT, [phase, phase, phase], cycles=1, trace=trace.name)
     rows = np.loadtxt(trace, ndmin=2)
     times, currents = rows[:, 0] * 1e-9, rows[:, 1]
-    # the second of three cycles, between falling REF edges
+    # one period from the middle of the second of three equal cycles
     start = 1.5 / F_REF
     return sideband_dbc(fundamental(times, currents, start)), phase
 
