@@ -81,13 +81,14 @@ def leads(corner, vout):
 
 def block_figures(corner):
     """Source currents, minimum pulses, charge per cycle at each lead, and leakage at each output."""
-    _, currents = corner.simulate("currents", "model_currents.sp", names=[
-        f"i_{source}_{point}_ua" for source in ("up", "dn") for point in ("low", "mid", "high")])
+    folder, _ = corner.simulate("currents", "mismatch.sp", names=["iup_mid_ua", "idn_mid_ua"])
+    sweep, up, down = measure.read_currents(folder / "currents.dat")
+    points = [int(np.argmin(np.abs(sweep - vout))) for vout in model.OUTPUTS]
+    if np.abs(sweep[points] - model.OUTPUTS).max() > 1e-6:
+        raise MeasureError(f"currents: the sweep misses one of {model.OUTPUTS} V")
     _, overlap = corner.simulate("overlap", "overlap.sp", names=["tov_up_ns", "tov_dn_ns"])
     blocks = {
-        "i_up": [currents[f"i_up_{point}_ua"] * 1e-6 for point in ("low", "mid", "high")],
-        "i_dn": [currents[f"i_dn_{point}_ua"] * 1e-6 for point in ("low", "mid", "high")],
-        "leak": [], "q0": [],
+        "i_up": list(up[points]), "i_dn": list(down[points]), "leak": [], "q0": [],
         "q_up": [[] for _ in model.LEADS], "q_dn": [[] for _ in model.LEADS],
     }
     for vout in model.OUTPUTS:

@@ -58,15 +58,6 @@ def run_folders(folder, bench, pattern):
 
 # data
 
-def read_currents(path):
-    """Output voltage and the UP and DN currents of the mismatch bench's two sweeps."""
-    columns = measure.read_wrdata(path, count=3, scale="v-sweep")
-    vout, up, down = columns.values()
-    if np.any(up <= 0) or np.any(down <= 0):
-        raise MeasureError(f"{path}: a pump current is not positive")
-    return vout, up, down
-
-
 def printed_figure(log, name):
     """The one value that a run printed as "name = value"."""
     try:
@@ -240,7 +231,7 @@ def plot_currents(simulate_first, rows, stamp):
         folder = RUNS / f"currents_{corner}"
         if simulate_first:
             simulate("mismatch", corner, folder, samples=0)
-        curves[corner] = read_currents(one_run(folder, "mismatch", corner) / "currents.dat")
+        curves[corner] = measure.read_currents(one_run(folder, "mismatch", corner) / "currents.dat")
     command = f"signoff sim {CONFIG} mismatch --corner C --samples 0 (C each corner)"
     return currents_figure(curves, footnote(command, stamp)), curves
 

@@ -13,7 +13,7 @@ PERIOD = stimulus.PERIOD
 # currents
 
 def test_read_currents():
-    vout, up, down = plots.read_currents(CASES / "wrdata_currents.dat")
+    vout, up, down = measure.read_currents(CASES / "wrdata_currents.dat")
     assert vout == pytest.approx([0.45, 0.8, 1.15])
     assert up * 1e6 == pytest.approx([100.4, 100, 99.5])
     assert down * 1e6 == pytest.approx([99.6, 100, 100.5])
@@ -22,14 +22,14 @@ def test_read_currents():
 @pytest.mark.parametrize("name", ["wrdata_ramp.dat", "wrdata_cut.dat", "absent.dat"])
 def test_read_currents_rejects_other_files(name):
     with pytest.raises(MeasureError):
-        plots.read_currents(CASES / name)
+        measure.read_currents(CASES / name)
 
 
 def test_read_currents_rejects_negative_current(tmp_path):
     path = tmp_path / "currents.dat"
     path.write_text(" v-sweep  dc1.iup  idn\n 0.45 1e-4 -1e-4\n 1.15 1e-4 1e-4\n")
     with pytest.raises(MeasureError, match="not positive"):
-        plots.read_currents(path)
+        measure.read_currents(path)
 
 
 # samples
