@@ -993,3 +993,174 @@ each source through a replica of one unit, so its DN figure stays at
 100.35 uA with the fault. A miswired unit of the arrays is caught by the
 startup and mismatch rows, not by the bias_copies row.
 
+
+Extraction shift of the zero-phase charge
+-----------------------------------------
+
+On the zerophase deck the extracted core reads the zero-phase charge 0.6 to
+2.1 fC below the schematic at the six corners and voltages below. The shift
+is the wiring capacitance of the pump's steering logic, which slows every edge
+that switches a cascode, and the UP chain's aup and dup carry most of it.
+Junction areas move q0 by 0.03 fC at most, and each other class of nets by
+0.7 fC at most.
+
+The runs used a scratch copy of the extraction
+(``signoff extract signoff/core.toml padtrac_core``) as padtrac_core's
+schematic, in a scratch configuration with the zerophase bench and its own
+corners. The unmodified copy reads -5.77 fC at ff_hot with the output at
+1.15 V, exactly what the drawn core reads when simulated from its layout. The
+wiring capacitors of one class of nets were then removed at a time. A
+capacitor went when either end was in the class, so the rails also lost their
+capacitance to VDD and VSS, and the VDD and VSS run removed every net's
+capacitance to the supplies. A second run of each class kept the capacitors
+to VDD and VSS. For the device side, the drain and source areas and
+perimeters of the extracted fingers were scaled so that every net carries the
+schematic's junction totals. The drawn cascodes have their outer diffusions
+on the output side, where the schematic puts them on X.
+
+Zerophase deck, ff_hot, output at 1.15 V, on scratch copies of the extracted
+core (shift against the unmodified copy):
+
+=========================================  =======  ======  ======  ===============
+Removed from the extracted core            fF       q0, fC  Shift   Shift, supplies
+                                                                    kept
+=========================================  =======  ======  ======  ===============
+nothing                                    0        -5.77   0
+all wiring capacitance                     4718     -3.57   +2.19
+X nodes                                    86.4     -5.50   +0.27   +0.22
+switched-cascode gates                     134.8    -5.79   -0.02   -0.06
+rails (VCP, VCN, VBP, VBN, DUMP)           3215     -6.24   -0.48   -0.33
+VDD and VSS                                4322     -5.24   +0.53
+driver and steering logic                  221.1    -3.20   +2.56   +2.06
+outputs (OUT_INT, TUP, TDN)                66.2     -5.75   +0.02   +0.01
+bias nets (IREF, VSP, VSN, inner bias)     213.0    -5.78   -0.01   -0.01
+none, schematic junction areas             0        -5.80   -0.03
+=========================================  =======  ======  ======  ===============
+
+The schematic reads -3.69 fC at the same point. The logic class counts the
+pump's logic nets and their inputs UP, DN, RUN, RD_UP and RD_DN. Within it,
+at the same point:
+
+=============================================================  =======  ======
+Removed from the extracted core                                fF       Shift
+=============================================================  =======  ======
+UP chain (UP, nup, uas, aup, ucs, dup, RD_UP)                  71.4     +2.59
+DN chain (DN, ndn, das, adn, bdn, dds, ddn, edn, frd, RD_DN)   103.9    +0.15
+aup and dup                                                    36.9     +2.65
+UP chain, capacitors between its own nets                      24.8     +1.93
+UP chain, capacitors to VDD and VSS                            34.9     +0.68
+UP chain, capacitors to other nets                             11.7     +0.14
+=============================================================  =======  ======
+
+One net at a time (shift in fC, net capacitance in fF):
+
+=======  =====  ======  =======  =====  ======
+UP net   fF     Shift   DN net   fF     Shift
+=======  =====  ======  =======  =====  ======
+UP       7.4    +0.57   DN       6.0    -0.10
+nup      16.2   -0.38   ndn      18.2   +1.86
+uas      10.1   +0.24   das      2.7    +0.05
+aup      21.1   +1.87   adn      21.2   +0.32
+ucs      9.5    +0.39   bdn      16.0   +0.51
+dup      19.0   +1.73   dds      12.4   -0.46
+RD_UP    12.9   +0.29   ddn      15.0   -1.02
+RUN      55.8   +0.14   edn      17.8   -1.14
+\                       frd      16.1   -0.06
+\                       RD_DN    13.5   -0.28
+=======  =====  ======  =======  =====  ======
+
+RUN, which both chains share, is listed on the UP side. Single nets do not add
+up, because a capacitor between two nets of a chain is removed in both of
+their runs. On the DN side the output path (ndn, adn, bdn) and the dump path
+(dds, ddn, edn) move q0 in opposite directions and nearly cancel at this
+corner.
+
+The finding holds at the other points. The table gives q0 from the zerophase
+deck for the schematic and the extracted core, then the shift of each scratch
+copy against the extracted core, and last the shift of scratch copies against
+the schematic. A blank cell was not run.
+
+=======================================  ==========  ==========  ======  ==========  ==========  ==========
+Run                                      ff_hot      ff_cold     tt      ff_hot      ss_hot      ss_cold
+                                         1.15 V      1.15 V      1.15 V  0.45 V      1.15 V      1.15 V
+=======================================  ==========  ==========  ======  ==========  ==========  ==========
+schematic, q0                            -3.69       -3.87       -2.11   +1.16       -3.26       -2.45
+extracted core, q0                       -5.77       -5.32       -3.18   -0.76       -4.48       -3.04
+extraction shift                         -2.07       -1.45       -1.07   -1.92       -1.23       -0.60
+extracted, all wiring removed            +2.19       +1.45       +0.97   +2.03       +1.26       +0.37
+extracted, logic removed                 +2.56       +1.85       +1.80   +2.21       +2.16       +1.19
+extracted, UP chain removed              +2.59       +0.85       +2.35   +2.73       +5.23       +2.27
+extracted, DN chain removed              +0.15       +0.27       -0.79   +0.19       -2.78       -1.93
+extracted, aup and dup removed           +2.65       +1.32       +2.12   +2.79       +3.67       +2.57
+extracted, X removed                     +0.27       +0.30       +0.24   +0.26
+extracted, cascode gates removed         -0.02       +0.04       -0.40   +0.13
+extracted, rails removed                 -0.48       -0.65       -0.68   -0.44
+extracted, VDD and VSS removed           +0.53       +0.19       +0.13   +0.57
+extracted, outputs removed               +0.02       +0.04       -0.17   +0.09
+extracted, bias nets removed             -0.01       -0.10       -0.03   -0.02
+extracted, schematic junction areas      -0.03       -0.00       +0.00   -0.02
+schematic, logic capacitors added        -2.40       -1.72       -1.62   -2.03       -2.23       -0.94
+schematic, UP chain capacitors added     -2.31       -1.47       -2.47   -1.92       -4.74       -2.60
+schematic, aup and dup capacitors added  -2.37       -1.02       -1.79   -2.35       -3.06       -2.18
+extracted, logic capacitors at 1/4       -0.17       +0.04       +0.25   -0.27       +0.40       +0.41
+=======================================  ==========  ==========  ======  ==========  ==========  ==========
+
+All figures are in fC. The last row is taken against the schematic. With every
+wiring capacitor removed the extracted core reads the schematic within 0.22
+fC, so the extraction's device side (one device a finger, its own junction
+areas) moves q0 by little, and the junction swap confirms it both ways (the
+schematic with the extraction's junction totals moves by +0.02 fC at ff_hot,
+1.15 V). At every point the logic wiring alone moves q0 by more than the whole
+shift. The rails' wiring raises q0 by 0.4 to 0.7 fC, and the capacitance of X
+and that to the supplies lower it by 0.1 to 0.6 fC. The UP chain's wiring
+lowers q0 at every point (0.9 to 5.2 fC), while the DN chain's raises it at tt
+and the slow corners (up to 2.8 fC at ss_hot) and lowers it a little at the
+fast ones, so the extraction shift is the difference of two larger effects
+with trends of their own over the corners.
+
+A probe copy of the zerophase deck at ff_hot, 1.15 V, timed the crossings of
+each logic net at mid supply and of each cascode gate at the middle of its
+swing. The extraction delays every edge inside the core by 45 to 210 ps, and
+the PFD's own UP and DN pulses widen by 42 and 40 ps under the core's heavier
+inputs. The output cascode's gate window widens by 29 ps on UP and by 42 ps
+on DN. At 100 uA the 13 ps difference is worth 1.3 fC of DN charge, and the
+rest of the shift lies in the hand-overs to and from the dump, which mid-swing
+crossings do not resolve.
+
+Cause and fix
+~~~~~~~~~~~~~
+
+The schematic gives the logic nets no wiring capacitance, and the drawing
+gives them 3 to 21 fF each (aup 21.1 fF, dup 19.0 fF). Every logic gate of a
+turn-on row stands on the row's far rail (the latch-up fix in Drawn core:
+latch-up distance in the driver rows), and those rows are as tall as the
+20 um turn-on NMOS (UP) and the 26 um low-threshold PMOS (DN), so each of
+their logic pins reaches the channel through at least 24 um (UP) or 15 um
+(DN) of metal 3, and the pins in the turn-off row add 9 to 13 um each. The
+inverter that makes aup sits at the left end of the drivers and the NOR that
+takes aup at the right end. Recomputed from the pin positions of the layout
+script, the routes are about:
+
+=====  ===============  ===============
+Net    Metal 2, um      Metal 3, um
+=====  ===============  ===============
+aup    41               88
+dup    15               78
+nup    11               87
+adn    41               96
+ndn    9                105
+ddn    9                67
+=====  ===============  ===============
+
+The proposed fix puts the steering logic of each source in a short row of
+its own beside the channel, with its own taps, so that its pins sit within a
+few um of their tracks, and places each chain's inverter and NOR next to each
+other between the output and dump drivers. Balancing the two chains' wiring
+instead would not hold, because their effects change differently over the
+corners (previous table). The scratch copy with every logic wiring capacitor
+at a quarter of its extracted value reads within 0.41 fC of the schematic at
+the six points above. That is inside the 0.5 fC of finding H2 of the Design
+review of the architecture plan, but above the 0.3 fC extraction line of the
+Budgets section of the Padtrac architecture at ss_hot and ss_cold, so the
+redrawn logic is checked against that line with its own extraction. The
+layout was not changed.
