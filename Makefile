@@ -24,8 +24,10 @@ RECORDS := build/records
 SIMS := build/signoff/padtrac.sim
 GDS := build/gds/padtrac_core.gds
 
+VOUTS := 0.45 0.8 1.15
 PARAMETERS := $(CORNERS:%=$(RECORDS)/parameters/%.json)
-SAMPLES := $(CORNERS:%=$(RECORDS)/mismatch_%) $(RECORDS)/overlap_tt $(CORNERS:%=$(RECORDS)/leakage_%)
+MISMATCH_SAMPLES := $(foreach corner,$(CORNERS),$(VOUTS:%=$(RECORDS)/mismatch_$(corner)_%))
+SAMPLES := $(MISMATCH_SAMPLES) $(RECORDS)/overlap_tt $(CORNERS:%=$(RECORDS)/leakage_%)
 
 records: linearity spur
 
@@ -51,10 +53,10 @@ $(PARAMETERS) &: $(GDS)
 $(SAMPLES) &: $(GDS)
 	mkdir -p $(RECORDS)
 	signoff sim signoff/padtrac.toml mismatch --samples 30
-	for corner in $(CORNERS); do \
-	    rm -rf $(RECORDS)/mismatch_$$corner; mkdir -p $(RECORDS)/mismatch_$$corner; \
-	    cp -r $(SIMS).mismatch/spec/mismatch/$${corner}_sample_* $(RECORDS)/mismatch_$$corner || exit 1; \
-	done
+	for corner in $(CORNERS); do for vout in $(VOUTS); do \
+	    rm -rf $(RECORDS)/mismatch_$${corner}_$$vout; mkdir -p $(RECORDS)/mismatch_$${corner}_$$vout; \
+	    cp -r $(SIMS).mismatch/spec/mismatch/$${corner}_vout_$${vout}_sample_* $(RECORDS)/mismatch_$${corner}_$$vout || exit 1; \
+	done; done
 	signoff sim signoff/padtrac.toml overlap --corner tt --samples 30
 	rm -rf $(RECORDS)/overlap_tt; mkdir -p $(RECORDS)/overlap_tt
 	cp -r $(SIMS).overlap/spec/overlap/tt_sample_* $(RECORDS)/overlap_tt

@@ -1,4 +1,5 @@
 padtrac core mismatch: up and dn currents of the drawn core alone, output held, inputs static
+.param vout=0.8
 
 xcore up dn run rd_up rd_dn iref out_int tup tdn vsp vsn vdd 0 padtrac_core
 
@@ -20,28 +21,32 @@ vrd_dn rd_dn 0 0
 * test cascode drains at the test pin level; their cascodes are off
 vtup tup 0 0.8
 vtdn tdn 0 0.8
-vout out_int 0 0.8
+vout out_int 0 {vout}
 .csparam vdd_level = {vdd}
 
 .control
 set num_threads=1
-dc vout 0.45 1.15 0.175
-let iup = i(vout)
+
+* up held, then dn held
+* Both currents go to the constant plot, because each op opens a plot of its own.
+let iup = 0
+let idn = 0
+op
+let const.iup = i(vout)
 alter vup dc=0
 alter vdn dc=$&vdd_level
-dc vout 0.45 1.15 0.175
-let idn = -i(vout)
+op
+let const.idn = -i(vout)
+setplot const
 
-* both sweeps must be whole and carry the pump current
-let points = length(dc1.iup) + length(idn)
-if points = 10 & vecmin(dc1.iup) > 50u & vecmin(idn) > 50u
-  let error = 200*abs(dc1.iup - idn)/(dc1.iup + idn)
-  let mismatch_pct = vecmax(error)
-  let iup_mid_ua = 1e6*dc1.iup[2]
-  let idn_mid_ua = 1e6*idn[2]
-  print mismatch_pct iup_mid_ua idn_mid_ua
-else
-  echo "core_mismatch: a sweep is short or carries no pump current"
+if (iup < 50u) or (idn < 50u)
+  echo "core_mismatch: a source does not carry the pump current"
+  quit 1
 end
+
+let mismatch_pct = 200*(iup - idn)/(iup + idn)
+let iup_ua = 1e6*iup
+let idn_ua = 1e6*idn
+print mismatch_pct iup_ua idn_ua
 .endc
 .end

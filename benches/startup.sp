@@ -22,12 +22,22 @@ vout pad 0 0.8
 set num_threads=1
 save i(vtest)
 tran 2n 6u 0 20n uic
+
+* each measure starts out of range and is checked
+let read_up = 1
+let read_dn = 1
 meas tran read_up avg i(vtest) from=3.5u to=4u
 meas tran read_dn avg i(vtest) from=5.5u to=6u
+if (read_up = 1) or (read_dn = 1)
+  echo "startup: a test-pin current was not measured"
+  quit 1
+end
+
+* the source farther from its design current
 let up_ua = 1e6*read_up
 let dn_ua = -1e6*read_dn
 let current_ua = up_ua
-if dn_ua < up_ua
+if abs(dn_ua - 100) > abs(up_ua - 100)
   let current_ua = dn_ua
 end
 print current_ua up_ua dn_ua

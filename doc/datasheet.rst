@@ -175,6 +175,14 @@ schematics. The model row compares the model with those transistors. Each
 value is the least and the greatest over the five corners and, where the row
 names them, the output voltages.
 
+The mismatch is the signed figure 200 (I_UP - I_DN)/(I_UP + I_DN) of the two
+source currents with OUT held at 0.45, 0.8 and 1.15 V, and its rows give
+mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples at each voltage. The
+start-up figure is whichever of the UP and DN test-pin currents lies farther
+from 100 uA after the supply ramps from 0 V. A table generated before these
+definitions gives the largest mismatch magnitude over the window and the
+lesser of the two start-up currents instead.
+
 .. include:: electrical.rst
 
 The net charge at zero phase error misses its 4 fC limit at 1.15 V at ss_hot,
@@ -189,12 +197,13 @@ bench, tt, extracted core):
 
 .. image:: plot_charge.png
 
-UP and DN current over the output window at each corner (inputs held, no
-mismatch, extracted core):
+UP and DN current with OUT held at 0.45, 0.8 and 1.15 V at each corner
+(inputs held, no mismatch, extracted core):
 
 .. image:: plot_currents.png
 
-Spread of the UP/DN mismatch over the 30-sample fixed-seed mismatch run at tt:
+Spread of the signed UP/DN mismatch, 200 (I_UP - I_DN)/(I_UP + I_DN), with OUT
+held at 0.45, 0.8 and 1.15 V, over the 30-sample fixed-seed mismatch run at tt:
 
 .. image:: plot_mismatch.png
 
@@ -221,7 +230,8 @@ edge) as reals.
      - Block run
    * - I_UP, I_DN
      - source currents, each source held on
-     - DC sweep of the core, test multiplexer and pad resistor
+     - operating point of the core, test multiplexer and pad resistor with OUT
+       held at each output voltage (mismatch bench)
    * - T_OV_UP, T_OV_DN
      - UP and DN width at zero phase error
      - overlap bench on the assembled chip

@@ -76,15 +76,6 @@ def printed_figures(text, names, source):
     return found
 
 
-def read_currents(path):
-    """Output voltage and the UP and DN currents of the mismatch bench's two sweeps."""
-    columns = read_wrdata(path, count=3, scale="v-sweep")
-    vout, up, down = columns.values()
-    if np.any(up <= 0) or np.any(down <= 0):
-        raise MeasureError(f"{path}: a pump current is not positive")
-    return vout, up, down
-
-
 def window_charges(time, current, windows):
     """Integral of current over each (start, stop) window, ends interpolated."""
     time = np.asarray(time, dtype=float)

@@ -79,16 +79,23 @@ def leads(corner, vout):
     return {cycle.phase: charge for cycle, charge in zip(cycles, charges)}
 
 
+def source_currents(corner):
+    """UP and DN currents in A with OUT held at each of the model's outputs."""
+    up, down = [], []
+    for vout in model.OUTPUTS:
+        _, held = corner.simulate(f"currents_{vout:g}", "mismatch.sp", {"vout": vout},
+                                  names=["iup_ua", "idn_ua"])
+        up.append(held["iup_ua"] * 1e-6)
+        down.append(held["idn_ua"] * 1e-6)
+    return up, down
+
+
 def block_figures(corner):
     """Source currents, minimum pulses, charge per cycle at each lead, and leakage at each output."""
-    folder, _ = corner.simulate("currents", "mismatch.sp", names=["iup_mid_ua", "idn_mid_ua"])
-    sweep, up, down = measure.read_currents(folder / "currents.dat")
-    points = [int(np.argmin(np.abs(sweep - vout))) for vout in model.OUTPUTS]
-    if np.abs(sweep[points] - model.OUTPUTS).max() > 1e-6:
-        raise MeasureError(f"currents: the sweep misses one of {model.OUTPUTS} V")
+    up, down = source_currents(corner)
     _, overlap = corner.simulate("overlap", "overlap.sp", names=["tov_up_ns", "tov_dn_ns"])
     blocks = {
-        "i_up": list(up[points]), "i_dn": list(down[points]), "leak": [], "q0": [],
+        "i_up": up, "i_dn": down, "leak": [], "q0": [],
         "q_up": [[] for _ in model.LEADS], "q_dn": [[] for _ in model.LEADS],
     }
     for vout in model.OUTPUTS:

@@ -35,10 +35,12 @@ def output(name):
 
 # simulations
 
-def simulate(bench, corner, folder, samples=None):
+def simulate(bench, corner, folder, samples=None, at=None):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
     if samples is not None:
         command += ["--samples", str(samples)]
+    if at is not None:
+        command += ["--at", at]
     try:
         result = subprocess.run(command)
     except OSError as error:
@@ -68,10 +70,12 @@ def printed_figure(log, name):
 
 
 def mean_3sigma(values):
+    """Mean less and plus three sample sigma."""
     values = np.asarray(values, dtype=float)
     if len(values) < 2:
         raise MeasureError(f"{len(values)} samples, a spread needs two")
-    return float(values.mean() + 3 * values.std(ddof=1))
+    mean, sigma = values.mean(), values.std(ddof=1)
+    return float(mean - 3 * sigma), float(mean + 3 * sigma)
 
 
 def lock_errors(path):
@@ -130,23 +134,29 @@ def currents_figure(curves, note):
         down_axes.plot(vout, down * 1e6, "-o", color=colour, markersize=3, label=corner)
     for axes, source in ((up_axes, "UP"), (down_axes, "DN")):
         axes.set_xlabel("OUT voltage (V)")
-        axes.set_title(f"{source} current, no mismatch")
+        axes.set_title(f"{source} current, output held, no mismatch")
         axes.grid(True, alpha=0.3)
     up_axes.set_ylabel("pump current (uA)")
     down_axes.legend(fontsize=8)
     return figure
 
 
-def mismatch_figure(values, limit, note):
+def mismatch_figure(samples, limit, note):
+    """Histogram of the signed mismatch at each output voltage, samples[vout] in %."""
     figure, (axes,) = new_figure(note)
-    spread = mean_3sigma(values)
-    axes.hist(values, bins=np.arange(0, max(limit, spread) + 0.5, 0.25), color="tab:blue",
-              edgecolor="white", label=f"{len(values)} samples")
-    axes.axvline(spread, color="black", linestyle="--", label=f"mean + 3 sigma, {spread:.2f} %")
-    axes.axvline(limit, color="tab:red", label=f"limit, {limit:g} %")
-    axes.set_xlabel("UP/DN mismatch, worst over OUT at 0.45 to 1.15 V (%)")
+    spreads = {vout: mean_3sigma(values) for vout, values in samples.items()}
+    reach = max([limit] + [abs(end) for spread in spreads.values() for end in spread])
+    bins = np.arange(-np.ceil(reach) - 0.5, np.ceil(reach) + 0.75, 0.25)
+    for vout, values in samples.items():
+        low, high = spreads[vout]
+        axes.hist(values, bins=bins, histtype="step", linewidth=1.2,
+                  label=f"OUT at {vout:g} V, mean - 3 sigma {low:.2f} %, mean + 3 sigma {high:.2f} %")
+    for end in (-limit, limit):
+        axes.axvline(end, color="tab:red")
+    axes.set_xlabel("UP/DN mismatch, 200 (I_UP - I_DN)/(I_UP + I_DN) (%)")
     axes.set_ylabel("samples")
-    axes.set_title(f"UP/DN current mismatch of {len(values)} fixed-seed mismatch samples")
+    count = len(next(iter(samples.values())))
+    axes.set_title(f"UP/DN current mismatch of {count} fixed-seed mismatch samples, limits at -{limit:g} and {limit:g} %")
     axes.legend(fontsize=8)
     return figure
 
@@ -225,14 +235,25 @@ def one_run(folder, bench, pattern):
     return runs[0]
 
 
+def held_currents(folder, corner):
+    """Output voltages and the UP and DN currents in A of the mismatch bench's runs at VOUTS."""
+    up, down = [], []
+    for vout in VOUTS:
+        log = one_run(folder, "mismatch", f"{corner}_vout_{vout:g}") / "run.log"
+        up.append(printed_figure(log, "iup_ua") * 1e-6)
+        down.append(printed_figure(log, "idn_ua") * 1e-6)
+    return np.array(VOUTS), np.array(up), np.array(down)
+
+
 def plot_currents(simulate_first, rows, stamp):
+    at = "vout=" + ",".join(f"{vout:g}" for vout in VOUTS)
     curves = {}
     for corner in CORNERS:
         folder = RUNS / f"currents_{corner}"
         if simulate_first:
-            simulate("mismatch", corner, folder, samples=0)
-        curves[corner] = measure.read_currents(one_run(folder, "mismatch", corner) / "currents.dat")
-    command = f"signoff sim {CONFIG} mismatch --corner C --samples 0 (C each corner)"
+            simulate("mismatch", corner, folder, samples=0, at=at)
+        curves[corner] = held_currents(folder, corner)
+    command = f"signoff sim {CONFIG} mismatch --corner C --samples 0 --at {at} (C each corner)"
     return currents_figure(curves, footnote(command, stamp)), curves
 
 
@@ -240,13 +261,15 @@ def plot_mismatch(simulate_first, rows, stamp):
     folder = RUNS / "mismatch"
     if simulate_first:
         simulate("mismatch", "tt", folder, samples=SAMPLES)
-    runs = run_folders(folder, "mismatch", "tt_sample_*")
-    if len(runs) != SAMPLES:
-        raise MeasureError(f"{folder}: {len(runs)} samples, {SAMPLES} expected")
-    values = np.array([printed_figure(run / "run.log", "mismatch_pct") for run in runs])
+    samples = {}
+    for vout in VOUTS:
+        runs = run_folders(folder, "mismatch", f"tt_vout_{vout:g}_sample_*")
+        if len(runs) != SAMPLES:
+            raise MeasureError(f"{folder}: {len(runs)} samples at {vout:g} V, {SAMPLES} expected")
+        samples[vout] = np.array([printed_figure(run / "run.log", "mismatch_pct") for run in runs])
     command = f"signoff sim {CONFIG} mismatch --corner tt --samples {SAMPLES}"
     note = footnote(command, stamp, "tt")
-    return mismatch_figure(values, row_limit(rows, "mismatch"), note), values
+    return mismatch_figure(samples, row_limit(rows, "mismatch"), note), samples
 
 
 def plot_lock(simulate_first, rows, stamp):

@@ -228,6 +228,21 @@ def logged(folder, names):
     return [measure.printed_figures(log.read_text(), names, log) for log in runs]
 
 
+def mismatch_samples(folder, corner):
+    """(I_UP - I_DN) over their mean of every sample at each of the model's
+    outputs, from the runs in folder/mismatch_CORNER_VOUT."""
+    found = {}
+    for vout in model.OUTPUTS:
+        runs = logged(Path(folder) / f"mismatch_{corner}_{vout:g}", ["iup_ua", "idn_ua"])
+        found[vout] = [(run["iup_ua"] - run["idn_ua"]) / ((run["iup_ua"] + run["idn_ua"]) / 2)
+                       for run in runs]
+    counts = {len(values) for values in found.values()}
+    if len(counts) != 1:
+        raise MeasureError(f"{folder}: {corner} has {', '.join(str(len(v)) for v in found.values())} "
+                           f"mismatch samples at {', '.join(f'{vout:g}' for vout in found)} V")
+    return found
+
+
 def three_sigma(values):
     """Mean plus or minus three sigma, whichever is larger in magnitude, with its sign."""
     values = np.asarray(values, dtype=float)
@@ -240,14 +255,13 @@ def three_sigma(values):
 def spur_record(parameters, samples, work):
     rows = []
     for corner, values in parameters.items():
-        currents = logged(Path(samples) / f"mismatch_{corner}", ["iup_mid_ua", "idn_mid_ua"])
+        mismatches = mismatch_samples(samples, corner)[LOCK_VOUT]
         skews = logged(Path(samples) / "overlap_tt", ["width_skew_ps"])
         leaks = logged(Path(samples) / f"leakage_{corner}", ["leak_signed_na"])
-        mismatch = three_sigma([(run["iup_mid_ua"] - run["idn_mid_ua"])
-                                / ((run["iup_mid_ua"] + run["idn_mid_ua"]) / 2) for run in currents])
+        mismatch = three_sigma(mismatches)
         skew = three_sigma([run["width_skew_ps"] for run in skews]) * 1e-12
         leak = max((run["leak_signed_na"] for run in leaks), key=abs) * 1e-9
-        row = {"corner": corner, "samples": len(currents), "skew_samples": len(skews),
+        row = {"corner": corner, "samples": len(mismatches), "skew_samples": len(skews),
                "mismatch_pct": mismatch * 100, "skew_ps": skew * 1e12, "leak_na": leak * 1e9}
         row["estimate"] = -np.inf
         for name, case in spur_cases(values, mismatch, skew, leak).items():

@@ -73,7 +73,7 @@ def test_every_row_and_point_listed(known):
     # both limits, nearest to the upper and to the lower
     (("charge_slope", "OUT at 0.8 V"), "93.5", "108", "ff_hot", "met, 3 of 5 corners"),
     (("overlap_skew", ""), "-4.4", "3.1", "ss_cold", "met, 3 of 5 corners, project row"),
-    (("mismatch", "mean ± 3 sigma of 30 samples"), "-1.02", "2.56", "ss_cold", "met, 2 of 5 corners"),
+    (("mismatch", "OUT at 1.15 V, mean ± 3 sigma of 30 samples"), "-1.02", "2.56", "ss_cold", "met, 2 of 5 corners"),
     (("lock_tt", "tt only"), "7.9", "7.9", "tt", "met"),
     (("leakage", "125 C, OUT at 1.15 V"), "0.14", "0.14", "ff_cold", "met, 1 of 5 corners"),
     (("modechange_dump", "after read UP"), "0.9", "0.9", "ss_hot", "met, 1 of 5 corners, project row"),
@@ -89,11 +89,12 @@ def test_limits_units_and_views(known):
     slope = lines["charge_slope", "OUT at 0.8 V"]
     assert (slope["Min"], slope["Max"], slope["Unit"], slope["View"]) == ("90", "110", "uA", EXTRACTED)
     assert lines["model", ""]["View"] == "model against transistors"
-    assert lines["mismatch_stretch", "mean ± 3 sigma of 30 samples"]["Status"] == \
+    assert lines["mismatch_stretch", "OUT at 1.15 V, mean ± 3 sigma of 30 samples"]["Status"] == \
         "missed, 2 of 5 corners, stretch row"
 
 
 @pytest.mark.parametrize("key", [("supply", "tt only"), ("model", ""), ("charge_monotonic", "OUT at 0.8 V"),
+                                 ("mismatch", "OUT at 0.45 V, mean ± 3 sigma of 30 samples"),
                                  ("leakage", "125 C, OUT at 0.45 V"), ("overlap_up", "")])
 def test_missing_rows_not_measured(known, key):
     cells = parse_table(known)[1][key]
@@ -138,6 +139,7 @@ def test_garbled_csv_fails(name, message):
     ("charge_slope,tt vout=0.8,nan,uA,schematic", "not finite"),
     ("charge_slope,tt at 0.8 V,99.6,uA,schematic", "cannot read the place"),
     ("supply,ss_cold,0.5,mA,schematic", "corner 'ss_cold'"),
+    ('mismatch,"tt, 3sigma of 30 samples",2.1,%,schematic', "no point"),
 ])
 def test_foreign_value_fails(tmp_path, record, message):
     path = tmp_path / "values.csv"

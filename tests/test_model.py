@@ -221,3 +221,39 @@ def test_deck_sets_output_and_corner_files():
 def test_deck_fails_on_a_parameter_it_lacks():
     with pytest.raises(MeasureError):
         modelbench.deck("zerophase.sp", "h", "n", {"vdd": 1.8})
+
+
+def test_deck_holds_the_mismatch_bench_at_each_output():
+    for vout in model.OUTPUTS:
+        lines = modelbench.deck("mismatch.sp", "h", "n", {"vout": vout}).splitlines()
+        assert [line for line in lines if line.startswith(".param vout")] == [f".param vout={vout}"]
+
+
+class HeldOutput:
+    """A corner whose mismatch runs print the given log at each output voltage."""
+
+    def __init__(self, logs):
+        self.logs = logs
+        self.runs = []
+
+    def simulate(self, name, bench, params=None, extra=None, names=()):
+        self.runs.append((bench, params))
+        return None, measure.printed_figures(self.logs[params["vout"]], names, name)
+
+
+def test_source_currents_in_amperes_at_each_output():
+    corner = HeldOutput({0.45: "mismatch_pct = 0.8\niup_ua = 100.4\nidn_ua = 99.6\n",
+                         0.8: "iup_ua = 100.0\nidn_ua = 100.1\n",
+                         1.15: "idn_ua = 100.5\niup_ua = 99.5\n"})
+    up, down = modelbench.source_currents(corner)
+    assert up == pytest.approx([100.4e-6, 100.0e-6, 99.5e-6], rel=1e-12)
+    assert down == pytest.approx([99.6e-6, 100.1e-6, 100.5e-6], rel=1e-12)
+    assert corner.runs == [("mismatch.sp", {"vout": vout}) for vout in model.OUTPUTS]
+
+
+@pytest.mark.parametrize("middle", ["iup_ua = 100.0\n", "iup_ua = 100.0\nidn_ua = 1OO\n",
+                                    "iup_ua = 100.0\nidn_ua = 100.1\nidn_ua = 100.2\n"])
+def test_source_currents_fail_on_a_missing_or_garbled_current(middle):
+    corner = HeldOutput({0.45: "iup_ua = 100\nidn_ua = 100\n", 0.8: middle, 1.15: "iup_ua = 100\nidn_ua = 100\n"})
+    with pytest.raises(MeasureError):
+        modelbench.source_currents(corner)

@@ -12,24 +12,31 @@ PERIOD = stimulus.PERIOD
 
 # currents
 
-def test_read_currents():
-    vout, up, down = measure.read_currents(CASES / "wrdata_currents.dat")
+def write_runs(folder, corner, logs):
+    for vout, text in logs.items():
+        run = folder / "spec" / "mismatch" / f"{corner}_vout_{vout:g}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(text)
+
+
+def test_held_currents(tmp_path):
+    write_runs(tmp_path, "ss_hot", {0.45: "iup_ua = 100.4\nidn_ua = 99.6\n", 0.8: "iup_ua = 100\nidn_ua = 100.1\n",
+                                    1.15: "mismatch_pct = -1\niup_ua = 99.5\nidn_ua = 100.5\n"})
+    vout, up, down = plots.held_currents(tmp_path, "ss_hot")
     assert vout == pytest.approx([0.45, 0.8, 1.15])
     assert up * 1e6 == pytest.approx([100.4, 100, 99.5])
-    assert down * 1e6 == pytest.approx([99.6, 100, 100.5])
+    assert down * 1e6 == pytest.approx([99.6, 100.1, 100.5])
 
 
-@pytest.mark.parametrize("name", ["wrdata_ramp.dat", "wrdata_cut.dat", "absent.dat"])
-def test_read_currents_rejects_other_files(name):
+@pytest.mark.parametrize("logs", [{0.45: "iup_ua = 100\nidn_ua = 100\n", 0.8: "iup_ua = 100\nidn_ua = 100\n"},
+                                  {0.45: "iup_ua = 100\nidn_ua = 100\n", 0.8: "iup_ua = 100\n",
+                                   1.15: "iup_ua = 100\nidn_ua = 100\n"},
+                                  {0.45: "iup_ua = 100\nidn_ua = 100\n", 0.8: "iup_ua = 100\nidn_ua = 1O0\n",
+                                   1.15: "iup_ua = 100\nidn_ua = 100\n"}])
+def test_held_currents_fail_on_a_missing_run_or_figure(tmp_path, logs):
+    write_runs(tmp_path, "tt", logs)
     with pytest.raises(MeasureError):
-        measure.read_currents(CASES / name)
-
-
-def test_read_currents_rejects_negative_current(tmp_path):
-    path = tmp_path / "currents.dat"
-    path.write_text(" v-sweep  dc1.iup  idn\n 0.45 1e-4 -1e-4\n 1.15 1e-4 1e-4\n")
-    with pytest.raises(MeasureError, match="not positive"):
-        measure.read_currents(path)
+        plots.held_currents(tmp_path, "tt")
 
 
 # samples
@@ -50,7 +57,10 @@ def test_printed_figure_needs_one_number(tmp_path, text):
 
 
 def test_mean_3sigma_uses_sample_sigma():
-    assert plots.mean_3sigma([1.0, 2.0, 3.0]) == pytest.approx(2 + 3 * 1.0)
+    assert plots.mean_3sigma([1.0, 2.0, 3.0]) == pytest.approx((2 - 3 * 1.0, 2 + 3 * 1.0))
+    assert plots.mean_3sigma([-3.0, -2.0, -1.0]) == pytest.approx((-5.0, 1.0))
+    with pytest.raises(MeasureError):
+        plots.mean_3sigma([1.0])
 
 
 # lock

@@ -145,3 +145,39 @@ def test_spur_cases_take_both_signs_of_mismatch_and_skew():
     assert cases["skew alone"]["T_OV_UP"] - cases["skew alone"]["T_OV_DN"] == pytest.approx(0.06)
     assert cases["leakage alone"]["I_LEAK_HIGH"] == -0.2e-9 and cases["leakage alone"]["MISMATCH"] == 0.0
     assert cases["injected charge alone"]["I_LEAK_MID"] == 0.0 and cases["injected charge alone"]["Q_INJ_MID"] == 1e-15
+
+
+# mismatch samples
+
+def write_samples(folder, corner, currents):
+    for vout, pairs in currents.items():
+        for k, (up, down) in enumerate(pairs, 1):
+            run = folder / f"mismatch_{corner}_{vout:g}" / f"{corner}_vout_{vout:g}_sample_{k}"
+            run.mkdir(parents=True)
+            (run / "run.log").write_text(f"mismatch_pct = 0\niup_ua = {up}\nidn_ua = {down}\n")
+
+
+def test_mismatch_samples_signed_at_each_output(tmp_path):
+    write_samples(tmp_path, "ss_cold", {0.45: [(101, 99), (100, 100)], 0.8: [(99, 101), (100.5, 99.5)],
+                                         1.15: [(98, 102), (100, 100)]})
+    found = records.mismatch_samples(tmp_path, "ss_cold")
+    assert found[0.45] == pytest.approx([0.02, 0.0])
+    assert found[0.8] == pytest.approx([-0.02, 0.01])
+    assert found[1.15] == pytest.approx([-0.04, 0.0])
+
+
+def test_mismatch_samples_fail_on_a_missing_output_or_an_uneven_count(tmp_path):
+    write_samples(tmp_path / "short", "tt", {0.45: [(100, 100)], 0.8: [(100, 100)]})
+    with pytest.raises(MeasureError):
+        records.mismatch_samples(tmp_path / "short", "tt")
+    write_samples(tmp_path / "uneven", "tt", {0.45: [(100, 100)] * 2, 0.8: [(100, 100)] * 3,
+                                             1.15: [(100, 100)] * 2})
+    with pytest.raises(MeasureError):
+        records.mismatch_samples(tmp_path / "uneven", "tt")
+
+
+def test_mismatch_samples_fail_on_a_garbled_log(tmp_path):
+    write_samples(tmp_path, "tt", {vout: [(100, 100)] for vout in model.OUTPUTS})
+    (tmp_path / "mismatch_tt_0.8" / "tt_vout_0.8_sample_1" / "run.log").write_text("iup_ua = 100\nidn_ua = 1e2x\n")
+    with pytest.raises(MeasureError):
+        records.mismatch_samples(tmp_path, "tt")
