@@ -29,18 +29,42 @@ vout pad 0 0.8
 set num_threads=1
 save i(vmeter) i(vtest)
 tran 1n 2700n 0 5n
+
+* each measure starts at zero and is checked
+let out_up = 0
+let out_dn = 0
+let test_up_avg = 0
+let test_dn_avg = 0
 meas tran out_up avg i(vmeter) from=600n to=700n
 meas tran out_dn avg i(vmeter) from=1300n to=1400n
 meas tran test_up_avg avg i(vtest) from=1950n to=2050n
 meas tran test_dn_avg avg i(vtest) from=2600n to=2700n
-let up_error = 100*abs(test_up_avg - out_up)/out_up
+
+* UP sources and DN sinks the pump current on OUT and on TEST
+let failed = 0
+if (out_up < 90u) or (out_dn > -90u)
+  echo "testpin: UP or DN does not carry the pump current on OUT"
+  let failed = 1
+end
+if (test_up_avg < 90u) or (test_dn_avg > -90u)
+  echo "testpin: UP or DN does not carry the pump current on TEST"
+  let failed = 1
+end
+let out_up_ua = 1e6*out_up
+let out_dn_ua = -1e6*out_dn
+let test_up_ua = 1e6*test_up_avg
+let test_dn_ua = -1e6*test_dn_avg
+if failed
+  print out_up_ua out_dn_ua test_up_ua test_dn_ua
+  quit 1
+end
+
+let up_error = 100*abs(test_up_avg - out_up)/abs(out_up)
 let dn_error = 100*abs(test_dn_avg - out_dn)/abs(out_dn)
 let error_pct = up_error
 if dn_error > up_error
   let error_pct = dn_error
 end
-let out_up_ua = 1e6*out_up
-let out_dn_ua = -1e6*out_dn
-print error_pct up_error dn_error out_up_ua out_dn_ua
+print error_pct up_error dn_error out_up_ua out_dn_ua test_up_ua test_dn_ua
 .endc
 .end

@@ -993,3 +993,19 @@ each source through a replica of one unit, so its DN figure stays at
 100.35 uA with the fault. A miswired unit of the arrays is caught by the
 startup and mismatch rows, not by the bias_copies row.
 
+
+Test-pin bench passed with UP never set
+---------------------------------------
+
+The testpin bench divided the UP error by the signed OUT current. With the
+lone REF edge removed, UP is never set and OUT carries only the leakage,
+which is negative at the hot corners, so the UP error came out as a large
+negative number and the row read the DN error alone and passed. The bench
+now divides by the magnitude, and it fails the run unless UP delivers more
+than 90 uA to OUT and DN sinks more than 90 uA from it, with the same bound
+on the currents read on TEST. A scratch copy of the deck without the lone
+REF edge, run at ff_hot with ``signoff sim`` on the extracted core, stops
+with "testpin: UP or DN does not carry the pump current on OUT" after
+printing out_up_ua = -0.000135, out_dn_ua = 100.06, test_up_ua = 100.17 and
+test_dn_ua = 100.06, and signoff reports the row as not measured, which
+fails it. The bench itself reads 0.0028 % at tt and 0.0020 % at ff_hot.
