@@ -1009,3 +1009,15 @@ with "testpin: UP or DN does not carry the pump current on OUT" after
 printing out_up_ua = -0.000135, out_dn_ua = 100.06, test_up_ua = 100.17 and
 test_dn_ua = 100.06, and signoff reports the row as not measured, which
 fails it. The bench itself reads 0.0028 % at tt and 0.0020 % at ff_hot.
+
+Start-up row passed a source that started high
+----------------------------------------------
+
+The start-up figure was the lesser of the UP and DN test-pin currents, so a
+source that started high was never judged. It is now the current farther
+from 100 uA. In a scratch copy of the schematic with the PMOS diode of the
+bias (xmpdi) 100 um wide instead of 150 um, its junction areas left as they
+were, the startup bench at tt (``signoff sim --schematic``) reads up_ua =
+145.05 and dn_ua = 100.03, and current_ua = 145.05 misses the 90 to 110 uA
+row. The same run on the design as committed reads 99.996, 100.03 and
+100.03 uA.
