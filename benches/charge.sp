@@ -3,6 +3,7 @@ padtrac charge: net charge per cycle against phase error
 .include benches/pad_load.inc
 .include benches/charge_stimulus.inc
 .param vout=0.8
+.csparam charge_start = {charge_start}
 .csparam charge_stop = {charge_stop}
 
 xdut ref div iref test_up test_dn out test vdd 0 padtrac
@@ -30,9 +31,9 @@ save i(vmeter) v(xdut.xcore.vcp) v(xdut.xcore.vcn) v(xdut.xcore.dump)
 option reltol=1e-4
 tran 20p $&charge_stop 0 500p
 wrdata charge.dat i(vmeter)
-meas tran vcp_pp pp v(xdut.xcore.vcp) from=400n to=$&charge_stop
-meas tran vcn_pp pp v(xdut.xcore.vcn) from=400n to=$&charge_stop
-meas tran dump_min min v(xdut.xcore.dump) from=400n to=$&charge_stop
-meas tran dump_max max v(xdut.xcore.dump) from=400n to=$&charge_stop
+meas tran vcp_pp pp v(xdut.xcore.vcp) from=$&charge_start to=$&charge_stop
+meas tran vcn_pp pp v(xdut.xcore.vcn) from=$&charge_start to=$&charge_stop
+meas tran dump_min min v(xdut.xcore.dump) from=$&charge_start to=$&charge_stop
+meas tran dump_max max v(xdut.xcore.dump) from=$&charge_start to=$&charge_stop
 .endc
 .end

@@ -3,32 +3,36 @@ padtrac modechange: DUMP and net charge per cycle 0.5 us after a read mode
 .include benches/pad_load.inc
 .param read=1
 .param period={1/37.1e6} tclock=70n
-.param tleave={tclock + 58*period - 500n - period/2}
+* toggling before the settled cycle, five rail time constants of at most 0.1 us
+.param warmup=0.5u
+.param settled_cycle={6 + ceil(warmup/period + 0.5)}
+.param after_cycle={settled_cycle + 36}
+.param tread={tclock + (settled_cycle + 1.25)*period}
+.param tleave={tclock + (after_cycle - 0.5)*period - 500n}
 .csparam vdd_level = {vdd}
-.csparam settled_from = {tclock + 21.5*period}
-.csparam settled_to = {tclock + 22.5*period}
-.csparam first_from = {tclock + 41.5*period}
-.csparam first_to = {tclock + 42.5*period}
+.csparam settled_from = {tclock + (settled_cycle - 0.5)*period}
+.csparam settled_to = {tclock + (settled_cycle + 0.5)*period}
+.csparam first_from = {tclock + (after_cycle - 16.5)*period}
+.csparam first_to = {tclock + (after_cycle - 15.5)*period}
 .csparam read_from = {tleave - 100n}
 .csparam read_to = {tleave}
-.csparam after_from = {tclock + 57.5*period}
-.csparam after_to = {tclock + 58.5*period}
-.csparam stop = {tclock + 58.5*period + 1n}
+.csparam after_from = {tclock + (after_cycle - 0.5)*period}
+.csparam after_to = {tclock + (after_cycle + 0.5)*period}
+.csparam stop = {tclock + (after_cycle + 0.5)*period + 1n}
 
 xdut ref div iref test_up test_dn out test vdd 0 padtrac
 xload pad vdd 0 padtrac_pad_load
 
 * clocks
-* The 37.1 MHz clocks are in phase and gated by kit cells. Cycles 6 to 22 run
-* after the first clearing sequence and cycle 22 gives the settled figures.
-* Cycles 42 to 58 follow the read mode and its clearing sequence, and cycle 58
-* starts 0.5 us after the read mode ends. Both stretches toggle the pump for
-* about 16 cycles, because the rails take that long to settle under the gate
-* charge and a shorter reference reads a false error.
+* The 37.1 MHz clocks are in phase and gated by kit cells. They start in cycle
+* 6, after the first clearing sequence. The settled figures come from the
+* first cycle that begins warmup after that. The read mode follows with the
+* clocks stopped, then its clearing sequence and 16 cycles of clocks, the
+* last of which starts 0.5 us after the read mode ends.
 vclock clock 0 pulse(0 {vdd} {tclock-50p} 100p 100p {period/2-100p} {period})
 vclock_enable clock_enable 0 pwl(0 0 {tclock+5.75*period} 0 {tclock+5.75*period+0.1n} {vdd}
-+ {tclock+22.75*period} {vdd} {tclock+22.75*period+0.1n} 0
-+ {tclock+41.75*period} 0 {tclock+41.75*period+0.1n} {vdd})
++ {tclock+(settled_cycle+0.75)*period} {vdd} {tclock+(settled_cycle+0.75)*period+0.1n} 0
++ {tclock+(after_cycle-16.25)*period} 0 {tclock+(after_cycle-16.25)*period+0.1n} {vdd})
 vref_clear ref_clear 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0
 + {tleave+20n} 0 {tleave+20.1n} {vdd} {tleave+30n} {vdd} {tleave+30.1n} 0
 + {tleave+40n} 0 {tleave+40.1n} {vdd} {tleave+50n} {vdd} {tleave+50.1n} 0)
@@ -39,9 +43,9 @@ xgate_div clock clock_enable div_clear 0 0 vbuf vbuf div_src sky130_fd_sc_hd__a2
 xbref ref_src 0 0 vbuf vbuf ref sky130_fd_sc_hd__buf_2
 xbdiv div_src 0 0 vbuf vbuf div sky130_fd_sc_hd__buf_2
 
-* read UP (read 1) or read DN (read 2) after cycle 22
-vtest_up test_up 0 pwl(0 0 700n 0 700.1n {read == 1 ? vdd : 0} {tleave} {read == 1 ? vdd : 0} {tleave+0.1n} 0)
-vtest_dn test_dn 0 pwl(0 0 700n 0 700.1n {read == 2 ? vdd : 0} {tleave} {read == 2 ? vdd : 0} {tleave+0.1n} 0)
+* read UP (read 1) or read DN (read 2) once the clocks have stopped
+vtest_up test_up 0 pwl(0 0 {tread} 0 {tread+0.1n} {read == 1 ? vdd : 0} {tleave} {read == 1 ? vdd : 0} {tleave+0.1n} 0)
+vtest_dn test_dn 0 pwl(0 0 {tread} 0 {tread+0.1n} {read == 2 ? vdd : 0} {tleave} {read == 2 ? vdd : 0} {tleave+0.1n} 0)
 
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}

@@ -2,11 +2,14 @@ padtrac overlap: minimum UP and DN pulses at zero phase error
 .include circuits/padtrac.spice
 .include benches/pad_load.inc
 .param period={1/37.1e6} tclock=70n
+* toggling before the measured cycle, five rail time constants of at most 0.1 us
+.param warmup=0.5u
+.param last_cycle={ceil(warmup/period)}
 .csparam half={vdd/2}
 .csparam vdd_level={vdd}
-.csparam tlast={tclock+3*period-0.5n}
-.csparam tbefore={tclock+2*period-0.5n}
-.csparam tstop={tclock+3*period+3n}
+.csparam tlast={tclock+last_cycle*period-0.5n}
+.csparam tbefore={tclock+(last_cycle-1)*period-0.5n}
+.csparam tstop={tclock+last_cycle*period+3n}
 
 xdut ref div iref test_up test_dn out test vdd 0 padtrac
 xload pad vdd 0 padtrac_pad_load

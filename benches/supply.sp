@@ -1,7 +1,10 @@
 padtrac supply: supply current with the pump toggling at 37.1 MHz
 .include circuits/padtrac.spice
 .include benches/pad_load.inc
-.param period={1/37.1e6} stop={5n+16*period} start={5n+6*period}
+.param period={1/37.1e6}
+* toggling before the average, five rail time constants of at most 0.1 us
+.param warmup=0.5u
+.param start={5n+(2+ceil(warmup/period))*period} stop={start+10*period}
 .csparam stop = {stop}
 .csparam start = {start}
 

@@ -15,7 +15,6 @@ from padtrac.measure import MeasureError
 ROOT = model.ROOT
 STEPS = (-5e-9, -1e-9, -0.2e-9, -20e-12, 0.0, 20e-12, 0.2e-9, 1e-9, 5e-9)
 CYCLES_PER_STEP = 2
-WARMUP_CYCLES = 5
 LEAD_STEPS = tuple(sorted([-lead for lead in model.LEADS] + [0.0] + list(model.LEADS)))
 ZERO_SETTLED = 0.2e-15
 
@@ -61,7 +60,7 @@ class Corner:
 
 def phase_run(corner, name, steps, vout):
     """Net charge of every cycle of a phase run on the assembled chip."""
-    plan = stimulus.schedule(steps, CYCLES_PER_STEP, WARMUP_CYCLES)
+    plan = stimulus.schedule(steps, CYCLES_PER_STEP)
     folder, _ = corner.simulate(name, "model_sweep.sp", {"vout": vout},
                                 extra={"model_stimulus.inc": stimulus.render(plan)})
     time, current = measure.read_wrdata(folder / "model_sweep.dat", count=2).values()

@@ -197,7 +197,7 @@ def charge_waveform(up, down, offset):
     plan = stimulus.schedule()
     edge = 10e-12
     breakpoints = {0.0: 0.0, plan.stop: 0.0}
-    for ref, phase in zip(plan.ref_rises[2:], [0.0] * stimulus.WARMUP_CYCLES + [c.phase for c in plan.cycles]):
+    for ref, phase in zip(plan.ref_rises[2:], [0.0] * stimulus.warmup_cycles(stimulus.CYCLES_PER_STEP) + [c.phase for c in plan.cycles]):
         level = up if phase > 0 else -down
         first = ref + min(phase, 0.0)
         if phase != 0:
