@@ -1021,3 +1021,75 @@ were, the startup bench at tt (``signoff sim --schematic``) reads up_ua =
 145.05 and dn_ua = 100.03, and current_ua = 145.05 misses the 90 to 110 uA
 row. The same run on the design as committed reads 99.996, 100.03 and
 100.03 uA.
+
+Warm-up of the toggling benches
+-------------------------------
+
+Every rail is to settle with a time constant under 0.1 us, so every bench
+that measures a figure the rails move now toggles the pump for at least
+0.5 us, five of those time constants, before the first cycle it measures.
+The overlap, supply, zero-phase and mode-change decks each carry it as their
+warmup parameter, and the charge bench and the phase runs of the model bench
+take it from WARMUP in padtrac/stimulus.py, which sets the number of
+zero-phase cycles ahead of the sweep (18 at three cycles a step, 19 at two).
+Before, the first measured cycle began 0.08 us after the clocks started in
+the overlap bench, 0.11 us in the supply bench, 0.28 us in the zero-phase
+deck, 0.31 us in the charge bench, 0.15 us in the phase runs of the model
+bench and 0.42 us in the mode-change bench. The rails of the design as
+drawn are slower than the bound (about 0.26 us on VCP, from Design review of
+the architecture plan, section Review of the plan after the drawn core), so
+0.5 us covers five time constants only once the rails are revised.
+
+The overlap bench belongs to the list because its widths drift while the
+pump toggles. In a scratch copy that measured the twenty-second cycle instead of the
+third (``signoff sim``, extracted core), t_ov was 2.5 ps shorter at tt,
+5.0 ps at ff_hot and 2.0 ps at ss_cold, the UP/DN skew moved by 0.03 to
+0.05 ps, and the change of width between the last two cycles fell from 0.53,
+1.46 and 0.10 ps to under 0.01 ps.
+
+The mode-change bench now takes its settled reference in the cycle that
+starts 0.53 us after the clocks do, where it was 0.42 us. The read mode
+(0.42 us, clocks stopped) and the cycle that starts 0.5 us after it are as
+before. With the later reference the errors grow, and both rows still hold
+at every corner (modechange bench, extracted core, ``signoff sim``):
+
+=======  =====  ===============  ================
+Corner   Read   DUMP error, mV   charge error, fC
+=======  =====  ===============  ================
+tt       UP     0.24             0.021
+tt       DN     0.09             0.036
+ss_cold  UP     0.75             0.090
+ss_cold  DN     0.15             0.058
+ss_hot   UP     1.19             0.082
+ss_hot   DN     0.31             0.044
+ff_cold  UP     0.02             0.001
+ff_cold  DN     0.01             0.016
+ff_hot   UP     0.10             0.002
+ff_hot   DN     0.05             0.033
+=======  =====  ===============  ================
+
+The zero-phase deck also prints vcp_settling_mv and vcn_settling_mv, the
+average of VCP and VCN over the measured cycle less that over the cycle
+before. At ff_hot_low (crossed.toml) both read 0.002 mV at each output
+voltage, and the charge moved by 0.0002 fC between the two cycles, against
+0.014 fC after the old warm-up.
+
+The longer runs cost CPU time. The table gives the CPU seconds of one run
+before and after, measured with ``time`` around ngspice alone, or around the
+whole ``signoff sim`` call (about 2 s more) for the overlap, supply and model
+benches, on a machine shared with other runs, so figures within about 5 %
+of each other are not told apart:
+
+=========================================  ===========  ==========
+Bench                                      Before, s    After, s
+=========================================  ===========  ==========
+overlap, tt                                28           122
+supply, tt                                 75           199
+modechange, tt, read UP                    59           78
+charge, tt, 0.8 V                          107          103
+zerophase, ff_hot_low, 1.15 V              17           27
+model, tt                                  310          457
+=========================================  ===========  ==========
+
+The overlap and supply benches keep their 20 ps maximum step over the whole
+warm-up, which makes them the dearest per microsecond.
