@@ -1164,3 +1164,103 @@ review of the architecture plan, but above the 0.3 fC extraction line of the
 Budgets section of the Padtrac architecture at ss_hot and ss_cold, so the
 redrawn logic is checked against that line with its own extraction. The
 layout was not changed.
+
+Test-pin bench passed with UP never set
+---------------------------------------
+
+The testpin bench divided the UP error by the signed OUT current. With the
+lone REF edge removed, UP is never set and OUT carries only the leakage,
+which is negative at the hot corners, so the UP error came out as a large
+negative number and the row read the DN error alone and passed. The bench
+now divides by the magnitude, and it fails the run unless UP delivers more
+than 90 uA to OUT and DN sinks more than 90 uA from it, with the same bound
+on the currents read on TEST. A scratch copy of the deck without the lone
+REF edge, run at ff_hot with ``signoff sim`` on the extracted core, stops
+with "testpin: UP or DN does not carry the pump current on OUT" after
+printing out_up_ua = -0.000135, out_dn_ua = 100.06, test_up_ua = 100.17 and
+test_dn_ua = 100.06, and signoff reports the row as not measured, which
+fails it. The bench itself reads 0.0028 % at tt and 0.0020 % at ff_hot.
+
+Start-up row passed a source that started high
+----------------------------------------------
+
+The start-up figure was the lesser of the UP and DN test-pin currents, so a
+source that started high was never judged. It is now the current farther
+from 100 uA. In a scratch copy of the schematic with the PMOS diode of the
+bias (xmpdi) 100 um wide instead of 150 um, its junction areas left as they
+were, the startup bench at tt (``signoff sim --schematic``) reads up_ua =
+145.05 and dn_ua = 100.03, and current_ua = 145.05 misses the 90 to 110 uA
+row. The same run on the design as committed reads 99.996, 100.03 and
+100.03 uA.
+
+Warm-up of the toggling benches
+-------------------------------
+
+Every rail is to settle with a time constant under 0.1 us, so every bench
+that measures a figure the rails move now toggles the pump for at least
+0.5 us, five of those time constants, before the first cycle it measures.
+The overlap, supply, zero-phase and mode-change decks each carry it as their
+warmup parameter, and the charge bench and the phase runs of the model bench
+take it from WARMUP in padtrac/stimulus.py, which sets the number of
+zero-phase cycles ahead of the sweep (18 at three cycles a step, 19 at two).
+Before, the first measured cycle began 0.08 us after the clocks started in
+the overlap bench, 0.11 us in the supply bench, 0.28 us in the zero-phase
+deck, 0.31 us in the charge bench, 0.15 us in the phase runs of the model
+bench and 0.42 us in the mode-change bench. The rails of the design as
+drawn are slower than the bound (about 0.26 us on VCP, from Design review of
+the architecture plan, section Review of the plan after the drawn core), so
+0.5 us covers five time constants only once the rails are revised.
+
+The overlap bench belongs to the list because its widths drift while the
+pump toggles. In a scratch copy that measured the twenty-second cycle instead of the
+third (``signoff sim``, extracted core), t_ov was 2.5 ps shorter at tt,
+5.0 ps at ff_hot and 2.0 ps at ss_cold, the UP/DN skew moved by 0.03 to
+0.05 ps, and the change of width between the last two cycles fell from 0.53,
+1.46 and 0.10 ps to under 0.01 ps.
+
+The mode-change bench now takes its settled reference in the cycle that
+starts 0.53 us after the clocks do, where it was 0.42 us. The read mode
+(0.42 us, clocks stopped) and the cycle that starts 0.5 us after it are as
+before. With the later reference the errors grow, and both rows still hold
+at every corner (modechange bench, extracted core, ``signoff sim``):
+
+=======  =====  ===============  ================
+Corner   Read   DUMP error, mV   charge error, fC
+=======  =====  ===============  ================
+tt       UP     0.24             0.021
+tt       DN     0.09             0.036
+ss_cold  UP     0.75             0.090
+ss_cold  DN     0.15             0.058
+ss_hot   UP     1.19             0.082
+ss_hot   DN     0.31             0.044
+ff_cold  UP     0.02             0.001
+ff_cold  DN     0.01             0.016
+ff_hot   UP     0.10             0.002
+ff_hot   DN     0.05             0.033
+=======  =====  ===============  ================
+
+The zero-phase deck also prints vcp_settling_mv and vcn_settling_mv, the
+average of VCP and VCN over the measured cycle less that over the cycle
+before. At ff_hot_low (crossed.toml) both read 0.002 mV at each output
+voltage, and the charge moved by 0.0002 fC between the two cycles, against
+0.014 fC after the old warm-up.
+
+The longer runs cost CPU time. The table gives the CPU seconds of one run
+before and after, measured with ``time`` around ngspice alone, or around the
+whole ``signoff sim`` call (about 2 s more) for the overlap, supply and model
+benches, on a machine shared with other runs, so figures within about 5 %
+of each other are not told apart:
+
+=========================================  ===========  ==========
+Bench                                      Before, s    After, s
+=========================================  ===========  ==========
+overlap, tt                                28           122
+supply, tt                                 75           199
+modechange, tt, read UP                    59           78
+charge, tt, 0.8 V                          107          103
+zerophase, ff_hot_low, 1.15 V              17           27
+model, tt                                  310          457
+=========================================  ===========  ==========
+
+The overlap and supply benches keep their 20 ps maximum step over the whole
+warm-up, which makes them the dearest per microsecond.

@@ -15,7 +15,6 @@ from padtrac.measure import MeasureError
 ROOT = model.ROOT
 STEPS = (-5e-9, -1e-9, -0.2e-9, -20e-12, 0.0, 20e-12, 0.2e-9, 1e-9, 5e-9)
 CYCLES_PER_STEP = 2
-WARMUP_CYCLES = 5
 LEAD_STEPS = tuple(sorted([-lead for lead in model.LEADS] + [0.0] + list(model.LEADS)))
 ZERO_SETTLED = 0.2e-15
 
@@ -61,7 +60,7 @@ class Corner:
 
 def phase_run(corner, name, steps, vout):
     """Net charge of every cycle of a phase run on the assembled chip."""
-    plan = stimulus.schedule(steps, CYCLES_PER_STEP, WARMUP_CYCLES)
+    plan = stimulus.schedule(steps, CYCLES_PER_STEP)
     folder, _ = corner.simulate(name, "model_sweep.sp", {"vout": vout},
                                 extra={"model_stimulus.inc": stimulus.render(plan)})
     time, current = measure.read_wrdata(folder / "model_sweep.dat", count=2).values()
@@ -79,16 +78,23 @@ def leads(corner, vout):
     return {cycle.phase: charge for cycle, charge in zip(cycles, charges)}
 
 
+def source_currents(corner):
+    """UP and DN currents in A with OUT held at each of the model's outputs."""
+    up, down = [], []
+    for vout in model.OUTPUTS:
+        _, held = corner.simulate(f"currents_{vout:g}", "mismatch.sp", {"vout": vout},
+                                  names=["iup_ua", "idn_ua"])
+        up.append(held["iup_ua"] * 1e-6)
+        down.append(held["idn_ua"] * 1e-6)
+    return up, down
+
+
 def block_figures(corner):
     """Source currents, minimum pulses, charge per cycle at each lead, and leakage at each output."""
-    folder, _ = corner.simulate("currents", "mismatch.sp", names=["iup_mid_ua", "idn_mid_ua"])
-    sweep, up, down = measure.read_currents(folder / "currents.dat")
-    points = [int(np.argmin(np.abs(sweep - vout))) for vout in model.OUTPUTS]
-    if np.abs(sweep[points] - model.OUTPUTS).max() > 1e-6:
-        raise MeasureError(f"currents: the sweep misses one of {model.OUTPUTS} V")
+    up, down = source_currents(corner)
     _, overlap = corner.simulate("overlap", "overlap.sp", names=["tov_up_ns", "tov_dn_ns"])
     blocks = {
-        "i_up": list(up[points]), "i_dn": list(down[points]), "leak": [], "q0": [],
+        "i_up": up, "i_dn": down, "leak": [], "q0": [],
         "q_up": [[] for _ in model.LEADS], "q_dn": [[] for _ in model.LEADS],
     }
     for vout in model.OUTPUTS:
