@@ -21,7 +21,7 @@ xmpm2 VCN pm VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33
 xmpm3 VSN pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA to the VSN diode
 xmncn VCN VCN ycn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ a dn cascode at its current
 xrcn ycn VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3.2 $ sets the dn unit drain near 0.2 V, flat over temperature where a triode device doubles
-xcvcn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=24 $ 30 pF, holds the dn kick that lifts the net charge to about 13 mV
+xcvcn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=19 $ 24 pF, settles behind its 3.3 kohm source within 0.1 us
 
 * vcp branch
 xmnsk1 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ four dn units, 100 uA for the cascode gate charge

@@ -67,7 +67,7 @@ array set size {
 
 # res_high_po of 0.69 um: length; cap_mim_m3_1: side and count
 array set resistor {rcp 2.7 rcn 3.2 rvbn 40 rvbp 40 rdt 48 rdb 37.5}
-array set capacitor {cvbn {20 4} cvbp {20 4} cvcn {25 24} cvcp {25 8} cdmp {25 4}}
+array set capacitor {cvbn {20 4} cvbp {20 4} cvcn {25 19} cvcp {25 8} cdmp {25 4}}
 
 # drawing helpers, in um on the 5 nm grid
 proc q {v} {expr {round($v*200)/200.0}}
