@@ -492,7 +492,7 @@ strappin xpd $arr(pinx,xpd) $arr(y,xpd)
 
 set trackpitch 0.8
 set near 7
-set wide 16
+set inner 3
 set hon 0
 foreach name {mnguo mngut mngud mpgdo mpgdt mpgdd} {set hon [expr {max($hon, [lindex [mosgeom $name] 4])}]}
 set hoff 0
@@ -502,14 +502,22 @@ foreach name {mpguo mpgut mpgud mpuaa mpuab mpub mpuca mpucb mngdo mngdt mngdd m
 
 # band offsets from a cascode row's channel edge, the same for both sources
 proc band {edge sigma} {
-    global trackpitch near wide hon hoff
+    global trackpitch near inner hon hoff
     set c1 [expr {$edge + $sigma*1.35}]
     set onrail [expr {$c1 + $sigma*(($near - 1)*$trackpitch + 1.5)}]
     set onedge [expr {$onrail + $sigma*(0.6 + $hon)}]
     set c2 [expr {$onedge + $sigma*1.35}]
-    set offedge [expr {$c2 + $sigma*(($wide - 1)*$trackpitch + 1.35)}]
+    set offedge [expr {$c2 + $sigma*(($inner - 1)*$trackpitch + 1.35)}]
     set offrail [expr {$offedge + $sigma*($hoff + 0.6)}]
     return [list $c1 $onrail $onedge $c2 $offedge $offrail]
+}
+
+# logic columns between a source's output and dump drivers
+proc column {k n} {expr {($k - ($n - 1)/2.0)*2.25}}
+proc tallest {names} {
+    set h 0
+    foreach name $names {set h [expr {max($h, [lindex [mosgeom $name] 4])}]}
+    return $h
 }
 
 set wfc [lindex [mosgeom mpuo] 4]
@@ -522,6 +530,8 @@ set dnedge [expr {$nbottom - 1.5 - $wfn}]
 lassign [band $dnedge -1] chan(C2) dnrail dnedge2 chan(C1) dnedge3 dnbotrail
 set dir(C2) -1
 set dir(C1) -1
+set lx [expr {-$a - 11}]
+set rx [expr {$a + 11}]
 
 # up cascodes in the pmos array's well
 array set row [list facing 1 channel C3 edge $upedge rail $ptop]
@@ -533,44 +543,56 @@ dev mpcd $xcd A vbpd B xpd bfar 1 G VCP
 dev mpcp $xcp A VCP B ycp G VCP
 rect nwell [expr {$arr(xl) - 0.5}] $ptop [expr {$xcp + 5}] [expr {$upedge + 1.0}]
 
-# up turn-on drivers from VCP, and the up logic's nmos
+# Up turn-on drivers from VCP. The test driver stands beside the dump driver,
+# so that the steering logic fits between the output and dump drivers; gut
+# reaches its cascode on a track of C3.
 array set row [list facing 1 channel C4 edge $upedge2 rail $uprail]
 set d [expr {$a - 0.75}]
+set tu [expr {$a + 8.85}]
 dev mnguo [expr {-$d}] A guo B =VCP G aup
-dev mngut 0.75 A gut B =VCP G RD_UP
 dev mngud $d A =VCP B gud G dup
-set lx [expr {-$a - 11}]
-set rx [expr {$a + 11}]
-dev mnub $lx A aup B =VSS G nup atrail 1
-dev mnuab [expr {$lx - 6}] A =VSS B uas G RUN atrail 1
-dev mnuaa [expr {$lx - 10}] A nup B uas G UP atrail 1
-dev mnuca $rx A dup B =VSS G aup atrail 1
-dev mnucb [expr {$rx + 4}] A dup B =VSS G RD_UP atrail 1
+dev mngut $tu A gut B =VCP G RD_UP
+pin gut [expr {$tu - 0.75}] $uprail C3
 tapline p [expr {$lx - 12}] [expr {-$a - 1.5}] $uprail
-tapline p [expr {-$a - 1.5}] [expr {$a + 1.5}] $uprail 0
-tapline p [expr {$a + 1.5}] [expr {$rx + 6}] $uprail
+tapline p [expr {-$a - 1.5}] [expr {$tu + 1.5}] $uprail 0
+tapline p [expr {$tu + 1.5}] [expr {$tu + 6}] $uprail
 rail VSS $trunkx(left,VSS) [expr {-$a - 1.5}] $uprail
-rail VCP [expr {-$a + 0.5}] [expr {$a - 0.5}] $uprail
-rail VSS [expr {$a + 1.5}] $trunkx(right,VSS) $uprail
-foreach x [list [expr {-$d + 1.05}] 1.8 [expr {$d - 1.05}]] {tapstrip p $x $uprail $upedge2}
+rail VCP [expr {-$a + 0.5}] [expr {$tu + 0.6}] $uprail
+rail VSS [expr {$tu + 1.5}] $trunkx(right,VSS) $uprail
+foreach x [list [expr {-$d + 1.05}] [expr {$d - 1.05}] [expr {$tu + 1.05}]] {tapstrip p $x $uprail $upedge2}
 foreach s {left right} {via1 $trunkx($s,VSS) $uprail; via2 $trunkx($s,VSS) $uprail; trunkpoint VSS $uprail}
 via1 [expr {-$a/2.0}] $uprail
 via2 [expr {-$a/2.0}] $uprail
 pin VCP [expr {-$a/2.0}] $uprail C3
 
-# up turn-off drivers to VDD, and the up logic's pmos
+# up logic nmos at the channel edge, on a rail and tap line of their own
+set ulrail [expr {$upedge2 - 0.6 - [tallest {mnuaa mnuab mnub mnuca mnucb}]}]
+array set row [list facing 1 channel C4 edge $upedge2 rail $ulrail]
+dev mnuab [column 0 5] A =VSS B uas G RUN
+dev mnuaa [column 1 5] A uas B nup G UP
+dev mnub [column 2 5] A aup B =VSS G nup
+dev mnuca [column 3 5] A dup B =VSS G aup
+dev mnucb [column 4 5] A dup B =VSS G RD_UP
+set ue [expr {[column 4 5] + 1.1}]
+rail VSS [expr {-$ue}] $ue $ulrail p
+via1 [expr {-$ue + 0.3}] $ulrail
+hwire m2 $trunkx(left,VSS) [expr {-$ue + 0.3}] $ulrail 0.48
+via2 $trunkx(left,VSS) $ulrail
+trunkpoint VSS $ulrail
+
+# up turn-off drivers and logic pmos to VDD
 array set row [list facing -1 channel C4 edge $upedge3 rail $uptoprail]
 dev mpguo [expr {-$d}] A guo B =VDD G aup
-dev mpgut 0.75 A gut B =VDD G RD_UP
 dev mpgud $d A =VDD B gud G dup
-dev mpub $lx A aup B =VDD G nup
-dev mpuab [expr {$lx - 6}] A nup B =VDD G RUN
-dev mpuaa [expr {$lx - 10}] A nup B =VDD G UP
-dev mpuca $rx A =VDD B ucs G aup
-dev mpucb [expr {$rx + 4}] A dup B ucs G RD_UP
+dev mpgut $tu A gut B =VDD G RD_UP
+dev mpuab [column 0 5] A nup B =VDD G RUN
+dev mpuaa [column 1 5] A =VDD B nup G UP
+dev mpub [column 2 5] A aup B =VDD G nup
+dev mpuca [column 3 5] A =VDD B ucs G aup
+dev mpucb [column 4 5] A dup B ucs G RD_UP
 rail VDD $trunkx(left,VDD) $trunkx(right,VDD) $uptoprail
-tapline n [expr {$lx - 12}] [expr {$rx + 6}] $uptoprail
-rect nwell [expr {$lx - 12.5}] [expr {$upedge3 - 0.6}] [expr {$rx + 6.5}] [expr {$uptoprail + 0.6}]
+tapline n [expr {-$a - 3}] [expr {$tu + 3}] $uptoprail
+rect nwell [expr {-$a - 3.5}] [expr {$upedge3 - 0.6}] [expr {$tu + 3.5}] [expr {$uptoprail + 0.6}]
 foreach s {left right} {via1 $trunkx($s,VDD) $uptoprail; via2 $trunkx($s,VDD) $uptoprail; trunkpoint VDD $uptoprail}
 
 # dn cascodes under the nmos array
@@ -583,36 +605,31 @@ dev mncf $xcf A vbpd B xnf bfar 1 G VCN
 dev mncr $xcr A IREF B xnr bfar 1 G VCN
 dev mncn $xcn A VCN B ycn G VCN
 
-# dn turn-on drivers from VCN in their own well, the dn logic's pmos and the start mirror
+# Dn turn-on drivers from VCN and the start mirror. The test driver stands
+# beside the dump driver, clear of the pm link from the array at xpm.
 array set row [list facing -1 channel C1 edge $dnedge2 rail $dnrail]
 set offset [pinoffset mpgdo]
+set td [expr {$a + 8.1}]
 dev mpgdo [expr {-$a - $offset}] A =VCN B gdo G bdn
-dev mpgdt [expr {-$offset}] A =VCN B gdt G frd
 dev mpgdd [expr {$a + $offset}] A =VCN B gdd bside left G edn
-dev mpdc [expr {$lx + 2}] A bdn B =VDD G adn atrail 1
-dev mpdb [expr {$lx - 2}] A adn B =VDD G ndn atrail 1
-dev mpdab [expr {$lx - 6}] A ndn B =VDD G RUN atrail 1
-dev mpdaa [expr {$lx - 10}] A ndn B =VDD G DN atrail 1
+dev mpgdt [expr {$td - $offset}] A =VCN B gdt G frd
+pin gdt $td $dnrail C2
 dev mpsp [expr {$lx - 18}] A =VDD B VSP G VSP atrail 1
-dev mpdda [expr {$rx - 2}] A =VDD B dds G adn atrail 1
-dev mpddb [expr {$rx + 2}] A ddn B dds G RD_DN atrail 1
-dev mpde [expr {$rx + 6}] A edn B =VDD G ddn atrail 1
 dev mpdf [expr {$rx + 10}] A frd B =VDD G RD_DN atrail 1
 dev mpm1 [expr {$rx + 16}] A pm B =VDD G pm atrail 1
 dev mpm3 [expr {$rx + 20}] A VSN B =VDD G pm atrail 1
 dev mpm2 [expr {$rx + 26}] A =VDD B VCN G pm atrail 1
 set vl0 [expr {$lx - 20}]
 set vl1 [expr {$lx + 3.5}]
-set vr0 [expr {$rx - 3.5}]
+set vr0 [expr {$rx + 6.5}]
 set vr1 [expr {$rx + 30}]
+set vcnl [expr {-$a - 2*$offset - 0.8}]
+set vcnr [expr {$td + 0.9}]
 rail VDD $trunkx(left,VDD) $vl1 $dnrail
 tapline n $vl0 $vl1 $dnrail
-rail VCN [expr {-$a - $offset - 1.8}] [expr {$a + $offset + 1.8}] $dnrail n
-foreach x [list [expr {-$a - 2*$offset}] [expr {-2*$offset}] [expr {$a + 2*$offset}]] {tapstrip n $x $dnrail $dnedge2}
+rail VCN [expr {-$a - $offset - 1.8}] [expr {$vcnr - 0.3}] $dnrail n
+foreach x [list [expr {-$a - 2*$offset}] [expr {$a + 2*$offset}] [expr {$td - 2*$offset}]] {tapstrip n $x $dnrail $dnedge2}
 rail VDD $vr0 $vr1 $dnrail n
-rect nwell [expr {$vl0 - 0.5}] [expr {$dnrail + 0.6}] [expr {$vl1 + 0.5}] [expr {$dnedge2 - 0.3}]
-rect nwell [expr {-$a - 2*$offset - 0.8}] [expr {$dnrail + 0.6}] [expr {$a + 2*$offset + 0.8}] [expr {$dnedge2 - 0.3}]
-rect nwell [expr {$vr0 - 0.5}] [expr {$dnrail + 0.6}] [expr {$vr1 + 0.5}] [expr {$dnedge2 - 0.3}]
 via1 $trunkx(left,VDD) $dnrail
 via2 $trunkx(left,VDD) $dnrail
 trunkpoint VDD $dnrail
@@ -626,18 +643,45 @@ via1 [expr {-$a/2.0}] $dnrail
 via2 [expr {-$a/2.0}] $dnrail
 pin VCN [expr {-$a/2.0}] $dnrail C2
 
-# dn turn-off drivers to VSS and the dn logic's nmos
+# dn logic pmos at the channel edge, in a well of their own with its own rail
+set dlrail [expr {$dnedge2 + 0.6 + [tallest {mpdaa mpdab mpdb mpdc mpdda mpddb mpde}]}]
+array set row [list facing -1 channel C1 edge $dnedge2 rail $dlrail]
+dev mpdc [column 0 7] A bdn B =VDD G adn
+dev mpdb [column 1 7] A adn B =VDD G ndn
+dev mpdab [column 2 7] A ndn B =VDD G RUN
+dev mpdaa [column 3 7] A ndn B =VDD G DN
+dev mpdda [column 4 7] A =VDD B dds G adn
+dev mpddb [column 5 7] A ddn B dds G RD_DN
+dev mpde [column 6 7] A edn aside right B =VDD G ddn
+set de [expr {[column 6 7] + 0.5}]
+rail VDD [expr {-$de}] $de $dlrail n
+via1 [expr {-$de + 0.3}] $dlrail
+hwire m2 $trunkx(left,VDD) [expr {-$de + 0.3}] $dlrail 0.48
+via2 $trunkx(left,VDD) $dlrail
+trunkpoint VDD $dlrail
+
+# the VCN well has a leg for each driver, joined above the logic's own well
+set ylw [expr {$dlrail + 0.6}]
+set inl [expr {-$a - $offset + 1.25}]
+rect nwell [expr {$vl0 - 0.5}] [expr {$dnrail + 0.6}] [expr {$vl1 + 0.5}] [expr {$dnedge2 - 0.3}]
+rect nwell $vcnl [expr {$dnrail + 0.6}] $vcnr [expr {$ylw + 1.4}]
+rect nwell $vcnl [expr {$ylw + 1.4}] $inl [expr {$dnedge2 - 0.3}]
+rect nwell [expr {-$inl}] [expr {$ylw + 1.4}] $vcnr [expr {$dnedge2 - 0.3}]
+rect nwell [expr {-$de - 0.25}] $ylw [expr {$de + 0.25}] [expr {$dnedge2 - 0.6}]
+rect nwell [expr {$vr0 - 0.5}] [expr {$dnrail + 0.6}] [expr {$vr1 + 0.5}] [expr {$dnedge2 - 0.3}]
+
+# dn turn-off drivers and logic nmos to VSS
 array set row [list facing 1 channel C1 edge $dnedge3 rail $dnbotrail]
 dev mngdo [expr {-$d}] A gdo B =VSS G bdn
-dev mngdt 0.75 A gdt B =VSS G frd
 dev mngdd $d A =VSS B gdd G edn
-dev mndc [expr {$lx + 2}] A bdn B =VSS G adn
-dev mndb [expr {$lx - 2}] A adn B =VSS G ndn
-dev mndab [expr {$lx - 6}] A =VSS B das G RUN
-dev mndaa [expr {$lx - 10}] A ndn B das G DN
-dev mndda [expr {$rx - 2}] A ddn B =VSS G adn
-dev mnddb [expr {$rx + 2}] A ddn B =VSS G RD_DN
-dev mnde [expr {$rx + 6}] A edn B =VSS G ddn
+dev mngdt [expr {$td + 0.75}] A gdt B =VSS G frd
+dev mndc [column 0 7] A bdn B =VSS G adn
+dev mndb [column 1 7] A adn B =VSS G ndn
+dev mndab [column 2 7] A =VSS B das G RUN
+dev mndaa [column 3 7] A ndn B das G DN
+dev mndda [column 4 7] A ddn B =VSS G adn
+dev mnddb [column 5 7] A ddn B =VSS G RD_DN
+dev mnde [column 6 7] A edn aside right B =VSS G ddn
 dev mndf [expr {$rx + 10}] A frd B =VSS G RD_DN
 dev mnsn [expr {$rx + 34}] A VSN B =VSS G VSN
 rail VSS $trunkx(left,VSS) [expr {$rx + 36}] $dnbotrail p
@@ -742,6 +786,14 @@ foreach {name top bottom} {cvcp VCP VDD cvbp VBP VDD cvbn VBN VSS cdmp DUMP VSS 
 # wiring: a spine joins the pins of a net at one x, a track the pins of a
 # net in one channel, and trunk nets run on to their trunk
 
+proc taken {spans x0 x1} {
+    foreach s $spans {
+        lassign $s a b
+        if {$a < $x1 + 0.7 && $b > $x0 - 0.7} {return 1}
+    }
+    return 0
+}
+
 foreach p $pins {
     lassign $p net x y ch
     lappend at($net,$x) $y
@@ -767,10 +819,20 @@ foreach ch {C3 C4 C2 C1} {
         set xs [lsort -unique -real $cx($ch,$net)]
         set trunk [expr {[info exists side($net)] ? $trunkx($side($net),$net) : ""}]
         if {[llength $xs] < 2 && $trunk eq ""} continue
-        set y [expr {$chan($ch) + $dir($ch)*$k*$trackpitch}]
-        incr k
+        if {$trunk ne ""} {lappend xs $trunk}
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+
+        # in the inner channels a net takes the first track free over its span
+        set t $k
+        if {$ch in {C4 C1}} {
+            set t 0
+            while {[info exists span($ch,$t)] && [taken $span($ch,$t) $x0 $x1]} {incr t}
+        }
+        lappend span($ch,$t) [list $x0 $x1]
+        set k [expr {max($k, $t + 1)}]
+        set y [expr {$chan($ch) + $dir($ch)*$t*$trackpitch}]
         if {$trunk ne ""} {
-            lappend xs $trunk
             via2 $trunk $y
             trunkpoint $net $y
         }
@@ -784,7 +846,7 @@ foreach ch {C3 C4 C2 C1} {
             lappend m3seg [list $net $x $py $y]
         }
     }
-    set limit [expr {$ch in {C3 C2} ? $near : $wide}]
+    set limit [expr {$ch in {C3 C2} ? $near : $inner}]
     if {$k > $limit} {error "channel $ch needs $k tracks, has $limit"}
 }
 foreach p $pins {
