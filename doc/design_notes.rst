@@ -1264,3 +1264,143 @@ model, tt                                  310          457
 
 The overlap and supply benches keep their 20 ps maximum step over the whole
 warm-up, which makes them the dearest per microsecond.
+
+Drawn core: steering logic redrawn
+----------------------------------
+
+The gates of each source's steering logic now stand together in columns
+2.25 um apart between its output and dump drivers: NAND, inverter and NOR for
+UP in five columns, and the bdn and adn inverters, NAND, NOR and edn inverter
+for DN in seven. The logic devices of the turn-on row stand at the inner
+channel's edge on a rail and tap line of their own (the UP NMOS on VSS, the DN
+PMOS on VDD in a well of their own between two legs of the VCN well), and
+those of the turn-off row at that row's channel edge as before, so every logic
+pin faces the inner channel. That channel now holds three tracks, which nets
+share where their spans do not overlap, in place of sixteen, and the pins of a
+gate are joined across it by about 3 um of metal 3. The test cascode drivers
+stand beyond the dump drivers, with gut and gdt on a track of C3 and C2, and
+the frd inverter stays beside the start mirror. Recomputed from the pin
+positions of the layout script as in the previous entry:
+
+=====  ==========================  ==========================
+Net    Before, metal 2 / 3, um     Redrawn, metal 2 / 3, um
+=====  ==========================  ==========================
+aup    41 / 88                     11 / 11
+dup    15 / 78                     7 / 10
+nup    11 / 87                     5 / 10
+adn    41 / 96                     9 / 11
+ndn    9 / 105                     4 / 10
+ddn    9 / 66                      5 / 10
+bdn    10 / 43                     3 / 8
+edn    17 / 43                     3 / 8
+=====  ==========================  ==========================
+
+Three faults were met on the way. The first placement put RUN's gate at the
+same x in both sources, and since the script joins the pins of a net at one x
+with a metal 3 spine, that spine would have crossed the whole core. The
+script's own check stopped with "metal 3 of RUN and xn meet", and the DN
+NAND's two inputs were swapped. In the first drawing that matched, the gut
+wire ran 2 um from gud's through the turn-on row, and the static gut added
+2.18 fF to gud against 0.01 fF to guo. The gut and gdt wires now run 8.1 um
+from gud and gdd, which leaves 0.43 fF on gud and 0.14 fF on gdd. The first
+DRC run failed nwell.2a six times in each deck, because the generator's well
+of each DN logic PMOS reaches past its gate contacts, below the drawn well,
+and left gaps under 1.27 um between neighbours. The drawn well now ends 0.6 um
+beyond the channel edge, and DRC is clean in both decks.
+
+Extracted wiring capacitance of each logic net (``signoff extract
+signoff/core.toml padtrac_core``, each capacitor counted at both of its nets):
+
+=======  ==========  ===========  =======  ==========  ===========
+UP net   Before, fF  Redrawn, fF  DN net   Before, fF  Redrawn, fF
+=======  ==========  ===========  =======  ==========  ===========
+UP       7.4         1.4          DN       6.0         1.4
+nup      16.2        5.3          ndn      18.2        5.2
+uas      10.1        2.0          das      2.7         2.5
+aup      21.1        8.4          adn      21.2        6.6
+ucs      9.5         7.6          bdn      16.0        10.8
+dup      19.0        9.1          dds      12.4        5.5
+RD_UP    12.9        4.8          ddn      15.0        7.2
+RUN      55.8        37.8         edn      17.8        11.0
+\                                 frd      16.1        12.2
+\                                 RD_DN    13.5        8.9
+=======  ==========  ===========  =======  ==========  ===========
+
+Counted once each, the capacitors of the UP chain fell from 71.4 to 29.9 fF
+and those of the DN chain from 103.9 to 58.2 fF. Much of what is left lies in
+the devices themselves, such as the 12 um pull-ups of the NOR on ucs and dup
+and the gate poly of the turn-on drivers on aup, bdn and edn (bdn to gdo
+2.7 fF and to VCN 2.0 fF). The X couplings are as before: 2.828 fF from xp to
+guo and to gud, 2.203 fF from xn to gdo and to gdd, and under 0.04 fF to VCP
+and VCN (``python3 -m padtrac.coupling``).
+
+The zerophase deck was run at the six points of the previous entry with the
+same scratch configuration, on the schematic (``--schematic``) and on the
+extracted core, where signoff extracted the drawn core from the layout. The
+last two rows are scratch copies of the redrawn core's extraction with the
+logic's wiring capacitors, or all wiring capacitors, removed, as in the
+previous entry. All runs use the zerophase deck with its 0.5 us warm-up, so
+the schematic and before rows differ from the previous entry's by up to
+0.24 fC:
+
+=====================================  =======  =======  ======  =======  =======  =======
+Run, q0 or shift against the           ff_hot   ff_cold  tt      ff_hot   ss_hot   ss_cold
+schematic in fC                        1.15 V   1.15 V   1.15 V  0.45 V   1.15 V   1.15 V
+=====================================  =======  =======  ======  =======  =======  =======
+schematic, q0                          -3.68    -3.86    -2.04   +1.17    -3.07    -2.24
+extracted core before, q0              -5.75    -5.31    -3.10   -0.74    -4.24    -2.80
+extracted core redrawn, q0             -3.91    -3.86    -1.71   +0.81    -2.76    -1.47
+extraction shift before                -2.06    -1.45    -1.06   -1.92    -1.17    -0.56
+extraction shift redrawn               -0.23    -0.00    +0.33   -0.36    +0.31    +0.77
+redrawn, logic wiring removed          +0.49    +0.45    +0.74   +0.29    +0.97    +0.64
+redrawn, all wiring removed            +0.10    -0.00    -0.09   +0.07    +0.02    -0.24
+=====================================  =======  =======  ======  =======  =======  =======
+
+The logic's own wiring now moves q0 by -0.72 to +0.13 fC, against -2.6 to
+-1.2 fC on the previous drawing (previous entry). The shift meets the 0.3 fC
+extraction line of the Budgets section of the Padtrac architecture at ff_hot
+and ff_cold at 1.15 V, and misses it at tt (+0.33 fC), ss_hot (+0.31 fC),
+ff_hot at 0.45 V (-0.36 fC) and ss_cold (+0.77 fC). The 0.5 fC of finding H2
+of the Design review of the architecture plan is missed at ss_cold alone,
+where the magnitude grew from 0.56 fC.
+
+What remains is the wiring outside the logic. Without the logic's wiring the
+redrawn core reads 0.29 to 0.97 fC above the schematic, as the previous
+drawing did (0.29 to 0.93 fC), and that residue is the difference of larger
+effects. Each class below was removed from the copy without logic wiring, at
+1.15 V (shift of q0 in fC):
+
+==========================================  ======  ======  =======
+Removed                                     tt      ss_hot  ss_cold
+==========================================  ======  ======  =======
+UP cascode gates (guo, gud, gut), 57.6 fF   +1.30   +1.46   +1.75
+DN cascode gates (gdo, gdd, gdt), 62.5 fF   -1.91   -2.27   -2.35
+VCN, 1615 fF, 1546 fF of it to VSS          -0.68   -0.85   -0.78
+xp, 53.3 fF                                 +0.57   +0.65   +1.03
+xn, 32.9 fF                                 -0.43   -0.37   -0.54
+VDD and VSS                                 -0.40   -0.34   -0.49
+==========================================  ======  ======  =======
+
+The cascode gate wires, which run the full height of the turn-on rows on metal
+3, and the X nodes of the two sources move q0 in opposite directions by 0.4 to
+2.4 fC each, and VCN's wiring, nearly all of it to VSS, raises it by 0.7 to
+0.9 fC. None of these was changed here.
+
+On the zerophase deck the redrawn core reads, at the fifteen locked points (q0
+in fC at 0.45 / 0.8 / 1.15 V): tt +3.16 / +0.48 / -1.71, ss_cold +3.96 / +1.16
+/ -1.47, ss_hot +2.88 / -0.27 / -2.76, ff_cold +0.89 / -1.69 / -3.86 and
+ff_hot +0.81 / -1.92 / -3.91. The schematic reads +3.17 fC at ss_cold and
+0.45 V, so the shift brings that point from 0.83 fC of margin to 0.04 fC. The
+charge bench, which the charge_zero row uses, was run at ss_hot and 1.15 V
+only, where it reads -2.74 fC on the redrawn core and -3.06 fC on the
+schematic.
+
+That charge run (``signoff sim signoff/padtrac.toml charge --corner ss_hot
+--at vout=1.15 -j 1``) took 94.8 s of CPU on the redrawn core and 44.0 s on
+the schematic, run one after the other. ``signoff run signoff/core.toml``
+passes: DRC in both decks, LVS with 82 devices and 13 ports, the core mismatch
+row (-3.08 % at ss_cold, 1.15 V, 30 samples) and the planted layout fault.
+Each planted fault was also applied by hand to a scratch copy and built with
+``make layout``: ``up_unit_on_diode`` fails LVS, and the startup bench at tt
+reads -0.0006 uA with ``vcn_fed_from_vbp`` and 75.24 uA with
+``dn_unit_drain_on_vcp``, both outside 90 to 110 uA.
