@@ -179,14 +179,14 @@ The mismatch is the signed figure 200 (I_UP - I_DN)/(I_UP + I_DN) of the two
 source currents with OUT held at 0.45, 0.8 and 1.15 V, and its rows give
 mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples at each voltage. The
 start-up figure is whichever of the UP and DN test-pin currents lies farther
-from 100 uA after the supply ramps from 0 V. A table generated before these
-definitions gives the largest mismatch magnitude over the window and the
-lesser of the two start-up currents instead.
+from 100 uA after the supply ramps from 0 V.
 
 .. include:: electrical.rst
 
-The net charge at zero phase error misses its 4 fC limit at 1.15 V at ss_hot,
-ff_cold and ff_hot on the extracted core, and the mismatch misses the 2 %
+The net charge at zero phase error fails its 4 fC limit at 0.45 V at ss_cold
+on the extracted core (+4.37 fC in the CI run of revision 4ae38b5). It also
+fails at 0.45 V with slow transistors at 1.98 V and -40 C and at 1.62 V and
+27 C, which the signed-off corners leave out. The mismatch misses the 2 %
 stretch goal. Both are listed as open items of the project.
 
 Typical characteristics

@@ -294,3 +294,23 @@ against the transistors, and sf and fs at 1.62 V and 125 C and at 1.98 V and
        within their rows on the schematic with the repaired bias and the first
        cut's pump. The charge bench on the final pump's schematic gave
        slopes of 98.9 to 101.7 uA and balance within 2.3 %.
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - README, datasheet, electrical table and open list gave figures of the
+       core before the logic redraw and VCN's capacitor cut, naming the wrong
+       failing places.
+     - misleads users
+     - Regenerated from the CI run of 4ae38b5.
+     - README results, electrical table.
