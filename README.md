@@ -171,7 +171,8 @@ samples at each of them, so both pictures change at their next run.
 The loop settles where the net charge per cycle is zero. At tt the charge
 testbench gives +0.85 fC at 0.8 V with the edges together, which 100 uA cancels
 with DIV 8.5 ps ahead of REF, and the lock testbench reads a mean phase error
-of 6.9 ps over the last 32 cycles (CI run of 4ae38b5).
+of 6.9 ps over the last 32 cycles (CI run of 4ae38b5, padtrac_core extracted,
+the other blocks schematic).
 
 ## Sign-off
 
